@@ -1,0 +1,25 @@
+CONFIG  := signoff/kalreg.toml
+LIMITS  := signoff/kalreg.limits.toml
+CORNERS := $(shell python3 -c "import tomllib; print(*(c['name'] for c in tomllib.load(open('$(LIMITS)', 'rb'))['corner']))")
+BENCHES := dc loop startup step
+SIM     := signoff sim $(CONFIG)
+
+.PHONY: typ corner test check layout pex mc model
+
+typ:
+	@for bench in $(BENCHES); do $(SIM) $$bench --corner typ --samples 0 || exit 1; done
+
+corner:
+	@if [ -z "$(C)" ]; then echo "usage: make corner C=NAME, with NAME one of: $(CORNERS)" >&2; exit 2; fi
+	@case " $(CORNERS) " in *" $(C) "*) ;; *) echo "unknown corner '$(C)'; the corners are: $(CORNERS)" >&2; exit 2;; esac
+	@for bench in $(BENCHES); do $(SIM) $$bench --corner $(C) --samples 0 || exit 1; done
+
+test:
+	python3 -m pytest -q tests
+
+check: test
+	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  echo "== signoff run $$config"; signoff run $$config || status=1; done; exit $$status
+
+layout pex mc model:
+	@echo "make $@: not built yet; the part is listed in signoff/pending" >&2; exit 2

@@ -1,0 +1,55 @@
+* kalreg loop: loop gain at the pass gate by double injection, at {iload}
+.include cells/kalreg_core.spice
+.include cells/kalreg_pass.spice
+.include cells/kalreg_divider.spice
+.include cells/kalreg_bias.spice
+.include benches/tile_load.spice
+
+* SUPPLY, REFERENCE, ENABLE
+VSUP vsup 0 {vdd}
+RSUP vsup vdd 0.2
+VREFS vrefs 0 0.75
+RREF vrefs vref 10k
+VENS ens 0 {vdd}
+REN ens en 1k
+
+* REGULATOR OPENED AT THE PASS GATE
+* the injection source sits between the core's PG and the array's gate, so
+* the main loop and the local loops through Cc and the aux all cross it
+XCORE vdd 0 en vref vfb vout pgc ib_ea ib_aux kalreg_core
+VINJ pg pgc dc 0 ac 1
+IINJ 0 pgc dc 0 ac 0
+XPASS vdd 0 pg vout ib_min kalreg_pass
+XDIV vout vfb 0 kalreg_divider
+XBIAS vdd 0 en ib_ea ib_aux ib_min kalreg_bias
+XCIEA ib_ea 0 cparasitic c=30f
+XCIAUX ib_aux 0 cparasitic c=30f
+XCIMIN ib_min 0 cparasitic c=60f
+
+XTILE vout load 0 tile_load
+ILOAD load 0 dc {iload}
+RLEAK load 0 1meg
+
+.control
+set num_threads=1
+op
+let vout_op = v(vout)
+echo "vout_op_v = $&vout_op"
+if abs(vout_op - 0.9) gt 0.045
+  echo "loop: the operating point does not regulate, no loop gain written"
+  quit 1
+end
+
+* VOLTAGE, THEN CURRENT INJECTION
+ac dec 40 10 1g
+alter vinj ac = 0
+alter iinj ac = 1
+ac dec 40 10 1g
+
+* Middlebrook's combination of the two return ratios
+let tv = -ac1.v(pgc)/ac1.v(pg)
+let ti = -(1 + ac2.i(vinj))/ac2.i(vinj)
+let tloop = (tv*ti - 1)/(tv + ti + 2)
+write loop.raw tloop
+.endc
+.end

@@ -1,0 +1,17 @@
+* kalreg
+.include kalreg_core.spice
+.include kalreg_pass.spice
+.include kalreg_divider.spice
+.include kalreg_bias.spice
+
+.subckt kalreg VDD VSS VREF EN VOUT
+XCORE VDD VSS EN VREF VFB VOUT PG IB_EA IB_AUX kalreg_core
+XPASS VDD VSS PG VOUT IB_MIN kalreg_pass
+XDIV  VOUT VFB VSS kalreg_divider
+XBIAS VDD VSS EN IB_EA IB_AUX IB_MIN kalreg_bias
+
+* bias routes from the bias block to the core and the pass array
+XCIEA IB_EA VSS cparasitic c=30f
+XCIAUX IB_AUX VSS cparasitic c=30f
+XCIMIN IB_MIN VSS cparasitic c=60f
+.ends kalreg

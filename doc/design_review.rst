@@ -1,0 +1,98 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reading it against the
+requirements, with no simulation. Each fault below was worked through a
+concrete case and the plan carries its fix. A second reading of the plan
+added the two cases marked S1 and S2. No limit was eased for any of them.
+
+The last column names the bench, row or run that now covers the case. Where
+nothing covers it yet, the column says so, and the item stands in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - An aux pair idling at microamps loads PG with 0.8 to 5.6 uS, so the
+       gain at PG falls to 2 to 25 and VOUT moves 14 to 160 mV over the load
+       range at slow. Its random imbalance alone moves VOUT by 34 to 48 mV.
+     - serious
+     - Class-B aux idling below 50 nA. Every device on PG counts in the
+       60 dB, and the aux imbalance counts in the random budget.
+     - Rows ``load_regulation`` (dc at slow) and ``output_accuracy_mismatch``;
+       project row ``core_gain`` (core_gain bench, amplifier gain at PG with
+       the aux connected, at least 60 dB at every corner).
+   * - R2
+     - A nulling zero placed near 2 f_u needs Rz near 24 kohm, whose pole
+       with C_PG lands near 2 MHz under the local loops' crossover, for 30
+       to 37 degrees at the pass gate.
+     - serious
+     - Rz of 1 to 3 kohm, 1/(2 pi Rz C_PG) above 25 MHz, and the margin
+       taken at the pass gate as the least over every 0 dB crossing.
+     - Row ``phase_margin`` (loop bench at 0.1, 2 and 20 mA, every corner);
+       the two-crossing case in ``tests/test_measure.py``.
+   * - R3
+     - A sense corner at 3 f_u gives only 20 to 50 uA of gate current within
+       a 10 ns edge and 185 to 290 mV of undershoot.
+     - serious
+     - Sense time constant of 10 to 20 ns and a slope gain of 20 to 30 pF,
+       pair poles above 400 MHz.
+     - Rows ``undershoot`` and ``overshoot``; ``bounce_mv`` and ``bounce_pct``
+       printed by the step bench, with the project row ``step_bounce``.
+   * - R4
+     - Below its corner the aux acts as 12 to 40 pF of extra Miller
+       capacitance, so start-up takes 11 to 17 us.
+     - serious
+     - Class-B threshold near 2 mV/ns, above the 0.4 mV/ns start-up ramp,
+       and at least 5 uA of amplifier slew current.
+     - Row ``startup_time`` at both loads; project row ``aux_idle`` (aux_ramp
+       bench, under 50 nA into PG at a 0.4 mV/ns ramp, every corner).
+   * - R5
+     - With the amplifier's top at VDD - 0.2 V the array carries 0.1 to 1 mA
+       at ff and 105 C, so VOUT floats up at no load.
+     - serious
+     - PG reaches VDD - 50 mV at fast with no load, and I_min exceeds three
+       times the array's current at that gate voltage.
+     - Row ``output_accuracy`` at fast and fast_cold; ``vout_noload_v``
+       printed by the dc bench at every corner.
+   * - R6
+     - A load current source that is on before enable drags VOUT to -0.6 to
+       -0.9 V, so start-up is measured from a forward-biased junction.
+     - serious
+     - The startup bench loads the output with a resistor (45 ohm for
+       20 mA, 9 kohm for 0.1 mA).
+     - startup bench, ``vout_before_en_v`` (project row ``startup_before_en``,
+       within 10 mV of ground).
+   * - R7
+     - The mismatch row names every corner, and CI draws samples only at
+       typical.
+     - moderate
+     - No change in CI. ``make mc`` records 200 samples of dc and loop at
+       typ, slow_cold and fast.
+     - Not covered yet: ``make mc`` is not built.
+   * - S1
+     - At fast and 20 mA, just after the step, the loop through Cs, the pair
+       and the pass device crosses near 130 MHz with about 22 degrees left,
+       so it can ring while the aux is on. The loop bench sees the aux at
+       rest and passes.
+     - serious
+     - Project rows on the step's bounce and recovery at every corner. A
+       loop run with the aux biased on is still to be built.
+     - Project rows ``step_bounce`` and ``step_recovery``. The loop run with
+       the aux on is not built yet.
+   * - S2
+     - Power-up with EN high at fast and 0.1 mA. Below 0.9 V the amplifier
+       holds PG near ground, so VOUT follows VDD and overshoots by about
+       0.2 V once the supply passes the set point.
+     - serious
+     - Keep PG pulled to VDD until the supply is in range, then release it
+       as after an enable edge.
+     - ramp bench, project row ``ramp_overshoot`` (at most 50 mV, every
+       corner).

@@ -1,0 +1,733 @@
+import argparse
+import math
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    """A raw file or a waveform that yields no trustworthy figure."""
+
+
+# RAW FILES
+
+@dataclass
+class Plot:
+    """One plot of an ngspice raw file."""
+
+    title: str
+    name: str
+    names: list
+    vectors: dict
+    points: int
+    complex: bool
+
+    def get(self, name):
+        """The vector called name, v(name) or i(name), as ngspice names let vectors by their type."""
+        name = name.lower()
+        for key in (name, f"v({name})", f"i({name})"):
+            if key in self.vectors:
+                return self.vectors[key]
+        raise MeasureError(f"no vector {name} in plot '{self.name}' (it has {', '.join(self.names)})")
+
+
+def read_plots(path):
+    """Every plot of an ngspice raw file, binary or ascii, real or complex."""
+    path = Path(path)
+    try:
+        data = path.read_bytes()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+    if not data.strip():
+        raise MeasureError(f"{path} is empty")
+
+    plots, position = [], 0
+    while position < len(data):
+        plot, position = _read_plot(data, position, path)
+        plots.append(plot)
+        while position < len(data) and data[position:position + 1].isspace():
+            position += 1
+    return plots
+
+
+def read_raw(path):
+    """The first plot of an ngspice raw file (read_plots gives all of them)."""
+    return read_plots(path)[0]
+
+
+def _read_plot(data, position, path):
+    fields, names = {}, []
+    while True:
+        end = data.find(b"\n", position)
+        if end < 0:
+            raise MeasureError(f"{path}: header ends before its data")
+        line = data[position:end].decode("latin-1").rstrip("\r")
+        position = end + 1
+        key, colon, value = line.partition(":")
+        key = key.strip().lower()
+        if not colon:
+            if line.strip():
+                raise MeasureError(f"{path}: garbled header line '{line[:60]}'")
+            continue
+        if key in ("values", "binary"):
+            break
+        if key == "variables":
+            count = _header_count(fields, "no. variables", path)
+            rest = value.split()
+            for index in range(count):
+                if not rest:
+                    end = data.find(b"\n", position)
+                    if end < 0:
+                        raise MeasureError(f"{path}: variable list ends early")
+                    rest = data[position:end].decode("latin-1").split()
+                    position = end + 1
+                if len(rest) < 3 or rest[0] != str(index):
+                    raise MeasureError(f"{path}: garbled variable line {index}")
+                names.append(rest[1].lower())
+                rest = []
+            continue
+        fields[key] = value.strip()
+
+    for required in ("plotname", "flags", "no. variables", "no. points"):
+        if required not in fields:
+            raise MeasureError(f"{path}: header has no '{required}' field")
+    count = _header_count(fields, "no. variables", path)
+    points = _header_count(fields, "no. points", path)
+    if len(names) != count or count < 1:
+        raise MeasureError(f"{path}: header lists {len(names)} variables, not {count}")
+    is_complex = "complex" in fields["flags"].lower().split()
+
+    if key == "binary":
+        table, position = _binary_values(data, position, points, count, is_complex, path)
+    else:
+        table, position = _ascii_values(data, position, points, count, is_complex, path)
+
+    vectors = {}
+    for index, name in enumerate(names):
+        column = table[:, index]
+        if index == 0 and is_complex:
+            column = column.real.copy()
+        if not np.all(np.isfinite(column)):
+            raise MeasureError(f"{path}: vector {name} holds NaN or infinity")
+        vectors[name] = column
+    plot = Plot(fields.get("title", ""), fields["plotname"], names, vectors, points, is_complex)
+    return plot, position
+
+
+def _header_count(fields, key, path):
+    text = fields.get(key)
+    if text is None:
+        raise MeasureError(f"{path}: header has no '{key}' field")
+    try:
+        number = int(text.split()[0])
+    except (ValueError, IndexError):
+        raise MeasureError(f"{path}: '{key}' is '{text}', not a count") from None
+    if number < 0:
+        raise MeasureError(f"{path}: '{key}' is negative")
+    return number
+
+
+def _binary_values(data, position, points, count, is_complex, path):
+    width = 16 if is_complex else 8
+    size = points * count * width
+    if len(data) - position < size:
+        raise MeasureError(f"{path}: truncated, {len(data) - position} bytes of data where the header promises {size}")
+    raw = np.frombuffer(data, dtype="<f8", count=size // 8, offset=position)
+    if is_complex:
+        table = (raw[0::2] + 1j * raw[1::2]).reshape(points, count)
+    else:
+        table = raw.reshape(points, count).copy()
+    position += size
+    _expect_next_plot(data, position, path)
+    return table, position
+
+
+def _ascii_values(data, position, points, count, is_complex, path):
+    table = np.zeros((points, count), dtype=complex if is_complex else float)
+    lines = data[position:].split(b"\n")
+    used = 0
+    tokens = []
+    for row in range(points):
+        while len(tokens) < count + 1:
+            if used == len(lines):
+                raise MeasureError(f"{path}: truncated, {row} of {points} points in the data")
+            line = lines[used].decode("latin-1")
+            used += 1
+            if line.startswith("Title:"):
+                raise MeasureError(f"{path}: truncated, {row} of {points} points in the data")
+            tokens += line.split()
+        if tokens[0] != str(row):
+            raise MeasureError(f"{path}: garbled data, point {row} is labelled '{tokens[0][:20]}'")
+        for index, token in enumerate(tokens[1:count + 1]):
+            table[row, index] = _ascii_number(token, is_complex, path, row)
+        tokens = tokens[count + 1:]
+    if tokens:
+        raise MeasureError(f"{path}: garbled data after point {points - 1}")
+    position += sum(len(line) + 1 for line in lines[:used])
+    position = min(position, len(data))
+    _expect_next_plot(data, position, path)
+    return table, position
+
+
+def _ascii_number(token, is_complex, path, row):
+    try:
+        if is_complex:
+            real, imaginary = token.split(",")
+            return complex(float(real), float(imaginary))
+        return float(token)
+    except ValueError:
+        raise MeasureError(f"{path}: garbled data, '{token[:30]}' at point {row} is not a number") from None
+
+
+def _expect_next_plot(data, position, path):
+    rest = data[position:].lstrip()
+    if rest and not rest.startswith(b"Title:"):
+        raise MeasureError(f"{path}: garbled, {len(rest)} bytes after the data that start no plot")
+
+
+# WAVEFORM HELPERS
+
+def _check_time(time, values=()):
+    time = np.asarray(time, dtype=float)
+    if time.ndim != 1 or len(time) < 2:
+        raise MeasureError("a waveform needs at least two points")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time is not increasing")
+    for vector in values:
+        if len(vector) != len(time):
+            raise MeasureError("vectors of different lengths")
+        if not np.all(np.isfinite(vector)):
+            raise MeasureError("a vector holds NaN or infinity")
+    return time
+
+
+def _clip(time, values, start, stop):
+    """Samples within [start, stop], with both ends interpolated."""
+    inside = (time > start) & (time < stop)
+    times = np.concatenate(([start], time[inside], [stop]))
+    picked = np.concatenate(([np.interp(start, time, values)], values[inside], [np.interp(stop, time, values)]))
+    return times, picked
+
+
+def _mean(time, values, start, stop):
+    """Time-weighted mean over [start, stop], because ngspice steps are uneven."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:.6g} to {stop:.6g} s lies outside the run ({time[0]:.6g} to {time[-1]:.6g} s)")
+    times, picked = _clip(time, values, start, stop)
+    return float(np.sum((picked[1:] + picked[:-1]) * np.diff(times)) / 2 / (stop - start))
+
+
+def _tail(start, stop, share):
+    return stop - share * (stop - start), stop
+
+
+def _enters_for_good(times, deviation, band):
+    """First time after which |deviation| stays within band, interpolated."""
+    outside = np.abs(deviation) > band
+    if not outside.any():
+        return float(times[0])
+    last = int(np.flatnonzero(outside)[-1])
+    if last == len(times) - 1:
+        return None
+    target = math.copysign(band, deviation[last])
+    step = deviation[last + 1] - deviation[last]
+    return float(times[last] + (target - deviation[last]) / step * (times[last + 1] - times[last]))
+
+
+def crossings(time, signal, level, rising=True):
+    """Times where signal crosses level upward (or downward), interpolated."""
+    time = _check_time(time, [signal])
+    signal = np.asarray(signal, dtype=float)
+    above = signal >= level
+    turns = np.flatnonzero(above[1:] != above[:-1])
+    turns = turns[above[turns + 1] == rising]
+    fraction = (level - signal[turns]) / (signal[turns + 1] - signal[turns])
+    return time[turns] + fraction * (time[turns + 1] - time[turns])
+
+
+def edges(time, signal, rising=True):
+    """Times where signal crosses the midpoint of its low and high levels, interpolated."""
+    low, high = float(np.min(signal)), float(np.max(signal))
+    if high <= low:
+        return np.array([])
+    return crossings(time, signal, (low + high) / 2, rising)
+
+
+def _edge_start(time, signal, middle, rising):
+    """The last sample before the edge whose midpoint lies at middle has moved 1% of the swing."""
+    low, high = float(np.min(signal)), float(np.max(signal))
+    if rising:
+        still = signal <= low + 0.01 * (high - low)
+    else:
+        still = signal >= high - 0.01 * (high - low)
+    found = np.flatnonzero(still[:np.searchsorted(time, middle)])
+    return float(time[found[-1]]) if len(found) else float(time[0])
+
+
+def first_above(time, signal, share=0.05):
+    """First time that signal exceeds share of its final value (mean of the last 5% of the run)."""
+    time = _check_time(time, [signal])
+    signal = np.asarray(signal, dtype=float)
+    final = _mean(time, signal, *_tail(time[0], time[-1], 0.05))
+    if final <= 0:
+        raise MeasureError(f"final value {final:.6g} is not positive")
+    level = share * final
+    above = np.flatnonzero(signal > level)
+    if len(above) == 0:
+        raise MeasureError(f"never exceeds {share:.0%} of its final value")
+    index = int(above[0])
+    if index == 0:
+        return float(time[0])
+    fraction = (level - signal[index - 1]) / (signal[index] - signal[index - 1])
+    return float(time[index - 1] + fraction * (time[index] - time[index - 1]))
+
+
+def _first_edge(time, signal, rising, name, after=None):
+    found = edges(time, signal, rising)
+    if after is not None:
+        found = found[found > after]
+    if len(found) == 0:
+        where = "" if after is None else f" after {after:.6g} s"
+        raise MeasureError(f"no {'rising' if rising else 'falling'} edge of {name}{where}")
+    return float(found[0])
+
+
+# LOOP GAIN
+
+@dataclass
+class Margins:
+    pm_deg: float
+    ugf_hz: float
+    n_cross: int
+    gm_db: float | None
+
+
+def phase_margin(frequency, loop):
+    """Least phase margin over every 0 dB crossing of a loop gain that is positive and large at low frequency.
+
+    Also gives the lowest crossing as the unity-gain frequency, the number of crossings and the gain
+    margin (None when the phase never reaches -180 deg above that crossing). A loop whose phase at
+    the lowest frequency lies more than 90 deg from 0 is refused as one of the wrong sign.
+    """
+    frequency = np.asarray(frequency).real.astype(float)
+    loop = np.asarray(loop, dtype=complex)
+    if len(frequency) < 2 or len(loop) != len(frequency):
+        raise MeasureError("loop gain needs at least two points and one value a frequency")
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("frequencies must be positive and increasing")
+    if not np.all(np.isfinite(loop)) or np.any(loop == 0):
+        raise MeasureError("loop gain holds NaN, infinity or zero")
+
+    decibels = 20 * np.log10(np.abs(loop))
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    # A loop of the wrong sign starts near 180 deg and would pass with a margin near 270 deg.
+    if abs(phase[0]) > 90:
+        raise MeasureError(f"loop gain phase is {phase[0]:.1f} deg at {frequency[0]:.3g} Hz, not near 0: check the sign of the loop gain")
+    logf = np.log10(frequency)
+
+    above = decibels > 0
+    crossings = np.flatnonzero(above[1:] != above[:-1])
+    if len(crossings) == 0:
+        raise MeasureError(f"loop gain never crosses 0 dB ({decibels.min():.1f} to {decibels.max():.1f} dB)")
+    margins, places = [], []
+    for index in crossings:
+        fraction = decibels[index] / (decibels[index] - decibels[index + 1])
+        place = logf[index] + fraction * (logf[index + 1] - logf[index])
+        angle = phase[index] + fraction * (phase[index + 1] - phase[index])
+        margins.append(180 + angle)
+        places.append((index, place, angle))
+
+    index, place, angle = places[0]
+    gain_margin = _gain_margin(decibels, phase, index, angle)
+    return Margins(float(min(margins)), float(10 ** place), len(crossings), gain_margin)
+
+
+def _gain_margin(decibels, phase, index, angle):
+    """-20 log10 |T| where the phase first reaches -180 deg, from the crossing just after sample index."""
+    if angle <= -180:
+        return 0.0
+    angles = np.concatenate(([angle], phase[index + 1:]))
+    gains = np.concatenate(([0.0], decibels[index + 1:]))
+    reached = np.flatnonzero(angles <= -180)
+    if len(reached) == 0:
+        return None
+    at = int(reached[0])
+    fraction = (-180 - angles[at - 1]) / (angles[at] - angles[at - 1])
+    return float(-(gains[at - 1] + fraction * (gains[at] - gains[at - 1])))
+
+
+# LOAD STEP
+
+def droop(time, vout, iload):
+    """Undershoot and overshoot (mV) of a 1 to 20 mA step and back, and bounce (mV), recovery (us) and ripple (mV) after each edge."""
+    time = _check_time(time, [vout, iload])
+    vout = np.asarray(vout, dtype=float)
+    iload = np.asarray(iload, dtype=float)
+    before = 0.5e-6
+
+    rise = _first_edge(time, iload, True, "iload")
+    falls = edges(time, iload, False)
+    if len(falls) and falls[0] < rise:
+        raise MeasureError("iload falls before it rises, so it is not the current drawn by the load")
+    fall = _first_edge(time, iload, False, "iload", after=rise)
+    later = edges(time, iload, True)
+    later = later[later > fall]
+    end = _edge_start(time, iload, later[0], True) if len(later) else float(time[-1])
+
+    # Levels are taken before an edge starts to move, and windows end there, because the output
+    # already moves during an edge. Recovery still counts from the midpoint.
+    figures = {"undershoot_mv": 0.0, "overshoot_mv": 0.0, "bounce_mv": [], "recovery_us": [], "ripple_mv": []}
+    windows = (("undershoot_mv", time[0], rise, _edge_start(time, iload, fall, False)), ("overshoot_mv", rise, fall, end))
+    for name, earliest, middle, stop in windows:
+        start = _edge_start(time, iload, middle, name == "undershoot_mv")
+        if start - before < earliest or stop <= middle:
+            raise MeasureError(f"less than {before * 1e6:g} us of level before the edge of iload at {middle:.6g} s, or none after it")
+        level = _mean(time, vout, start - before, start)
+        times, values = _clip(time, vout, middle, stop)
+        settled = _mean(time, vout, *_tail(middle, stop, 0.2))
+        if name == "undershoot_mv":
+            peak = int(np.argmin(values))
+            depth = level - values[peak]
+            bounce = values[peak:].max() - settled
+        else:
+            peak = int(np.argmax(values))
+            depth = values[peak] - level
+            bounce = settled - values[peak:].min()
+        entered = _enters_for_good(times, values - settled, 0.01 * abs(settled))
+        if entered is None:
+            raise MeasureError(f"vout does not settle within 1% after the edge of iload at {middle:.6g} s")
+        tail = times >= _tail(middle, stop, 0.2)[0]
+        figures[name] = depth * 1e3
+        figures["bounce_mv"].append(max(bounce, 0.0) * 1e3)
+        figures["recovery_us"].append((entered - middle) * 1e6)
+        figures["ripple_mv"].append(float(np.ptp(values[tail])) * 1e3)
+    return figures
+
+
+# START-UP
+
+def settling(time, vout, trigger, band=0.02):
+    """Final value (V), settling time into +-band of it (us) and overshoot above it (mV) after trigger."""
+    time = _check_time(time, [vout])
+    vout = np.asarray(vout, dtype=float)
+    if not time[0] <= trigger < time[-1]:
+        raise MeasureError(f"trigger {trigger:.6g} s lies outside the run")
+    final = _mean(time, vout, *_tail(time[0], time[-1], 0.05))
+    times, values = _clip(time, vout, trigger, time[-1])
+    entered = _enters_for_good(times, values - final, band * abs(final))
+    if entered is None:
+        raise MeasureError(f"vout does not settle within {band:.0%} of {final:.6g} V")
+    overshoot = max(values.max() - final, 0.0)
+    return final, (entered - trigger) * 1e6, overshoot * 1e3
+
+
+def start_time(time, current, trigger, share=0.9):
+    """Time in us from trigger until current reaches share of its final value and stays there."""
+    time = _check_time(time, [current])
+    current = np.asarray(current, dtype=float)
+    if not time[0] <= trigger < time[-1]:
+        raise MeasureError(f"trigger {trigger:.6g} s lies outside the run")
+    final = _mean(time, current, *_tail(time[0], time[-1], 0.05))
+    if final <= 0:
+        raise MeasureError(f"final current {final:.6g} A is not positive")
+    times, values = _clip(time, current, trigger, time[-1])
+    low = np.flatnonzero(values < share * final)
+    if len(low) == 0:
+        return 0.0, final
+    last = int(low[-1])
+    if last == len(values) - 1:
+        raise MeasureError(f"current ends below {share:.0%} of its final value")
+    fraction = (share * final - values[last]) / (values[last + 1] - values[last])
+    reached = times[last] + fraction * (times[last + 1] - times[last])
+    return float(reached - trigger) * 1e6, final
+
+
+# DC PLATEAUS
+
+@dataclass
+class Plateau:
+    level: float
+    vout: float
+    idd: float
+    start: float
+    stop: float
+
+
+def plateaus(time, vout, iload, idd, share=0.05):
+    """Intervals where iload holds one level for share of the run, sorted by level, with mean vout and idd over their last 20%."""
+    time = _check_time(time, [vout, iload, idd])
+    vout, iload, idd = (np.asarray(vector, dtype=float) for vector in (vout, iload, idd))
+    shortest = share * (time[-1] - time[0])
+    found, first = [], 0
+    for index in range(1, len(time) + 1):
+        if index < len(time) and abs(iload[index] - iload[first]) <= max(1e-6, 0.01 * abs(iload[first])):
+            continue
+        start, stop = time[first], time[index - 1]
+        if stop - start >= shortest and stop > start:
+            window = _tail(start, stop, 0.2)
+            found.append(Plateau(_mean(time, iload, start, stop), _mean(time, vout, *window),
+                                 _mean(time, idd, *window), float(start), float(stop)))
+        first = index
+    return sorted(found, key=lambda plateau: (plateau.level, plateau.start))
+
+
+def load_regulation(volts):
+    """Span of output voltages, in mV."""
+    volts = np.asarray(volts, dtype=float)
+    if len(volts) < 2 or not np.all(np.isfinite(volts)):
+        raise MeasureError("load regulation needs two or more finite voltages")
+    return float(volts.max() - volts.min()) * 1e3
+
+
+def worst(pairs, greatest=False):
+    """The (label, value) pair of least value, or of greatest; a tie goes to the label that sorts first."""
+    pairs = list(pairs)
+    if not pairs:
+        raise MeasureError("no values to pick from")
+    if any(not math.isfinite(value) for _, value in pairs):
+        raise MeasureError("a value to pick from is NaN or infinite")
+    sign = -1 if greatest else 1
+    return min(pairs, key=lambda pair: (sign * pair[1], str(pair[0])))
+
+
+# SPECTRA
+
+def _covers(frequency, low, high):
+    slack = 1e-9
+    if frequency[0] > low * (1 + slack) or frequency[-1] < high * (1 - slack):
+        raise MeasureError(f"data cover {frequency[0]:.6g} to {frequency[-1]:.6g} Hz, not {low:.6g} to {high:.6g} Hz")
+
+
+def _check_frequency(frequency, values):
+    frequency = np.asarray(frequency).real.astype(float)
+    if len(frequency) < 2 or len(values) != len(frequency):
+        raise MeasureError("a spectrum needs at least two points and one value a frequency")
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("frequencies must be positive and increasing")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("a spectrum holds NaN or infinity")
+    return frequency
+
+
+def _loglog(frequency, values, at):
+    index = int(np.clip(np.searchsorted(frequency, at), 1, len(frequency) - 1))
+    f0, f1 = frequency[index - 1], frequency[index]
+    v0, v1 = values[index - 1], values[index]
+    if v0 <= 0 or v1 <= 0:
+        return float(np.interp(at, frequency, values))
+    fraction = math.log(at / f0) / math.log(f1 / f0)
+    return float(math.exp(math.log(v0) + fraction * math.log(v1 / v0)))
+
+
+def integrated_noise(frequency, density, low=10.0, high=1e6):
+    """Rms noise in V from a density in V/sqrt(Hz), integrated from low to high."""
+    density = np.abs(np.asarray(density))
+    frequency = _check_frequency(frequency, density)
+    _covers(frequency, low, high)
+    low, high = max(low, frequency[0]), min(high, frequency[-1])
+    inside = (frequency > low) & (frequency < high)
+    points = np.concatenate(([low], frequency[inside], [high]))
+    power = np.concatenate(([_loglog(frequency, density, low)], density[inside], [_loglog(frequency, density, high)])) ** 2
+    return math.sqrt(float(np.sum((power[1:] + power[:-1]) * np.diff(points)) / 2))
+
+
+def gain_at(frequency, response, at):
+    """|response| in dB at frequency at, interpolated log-log."""
+    magnitude = np.abs(np.asarray(response))
+    frequency = _check_frequency(frequency, magnitude)
+    _covers(frequency, at, at)
+    value = _loglog(frequency, magnitude, min(max(at, frequency[0]), frequency[-1]))
+    if value <= 0:
+        raise MeasureError(f"response is zero at {at:.6g} Hz")
+    return 20 * math.log10(value)
+
+
+def bandwidth(frequency, response, drop=3.0):
+    """Gain at the lowest frequency in dB, and the first frequency where the gain is drop dB below it."""
+    magnitude = np.abs(np.asarray(response))
+    frequency = _check_frequency(frequency, magnitude)
+    if np.any(magnitude <= 0):
+        raise MeasureError("response is zero somewhere")
+    decibels = 20 * np.log10(magnitude)
+    target = decibels[0] - drop
+    below = np.flatnonzero(decibels <= target)
+    if len(below) == 0:
+        raise MeasureError(f"gain never falls {drop:g} dB below {decibels[0]:.6g} dB")
+    index = int(below[0])
+    fraction = (target - decibels[index - 1]) / (decibels[index] - decibels[index - 1])
+    logf = math.log10(frequency[index - 1]) + fraction * math.log10(frequency[index] / frequency[index - 1])
+    return float(decibels[0]), 10 ** logf
+
+
+# SUBCOMMANDS
+
+def _dc(plots, options):
+    plot = plots[0]
+    found = plateaus(plot.get("time"), plot.get("vout"), plot.get("iload"), plot.get("idd"))
+    # Take any level under 10 uA as no load, because the load's shunt resistor also draws current from VOUT.
+    idle = [plateau for plateau in found if abs(plateau.level) < 10e-6]
+    loaded = [plateau for plateau in found if abs(plateau.level) >= 10e-6]
+    if not idle:
+        raise MeasureError("no plateau at zero load")
+    if len(loaded) < 2:
+        raise MeasureError(f"{len(loaded)} loaded plateaus, need two or more")
+    idle = min(idle, key=lambda plateau: plateau.start)
+    figures = [("vout_v", plateau.vout) for plateau in loaded]
+    figures.append(("load_reg_mv", load_regulation([plateau.vout for plateau in loaded])))
+    figures.append(("vout_noload_v", idle.vout))
+    figures.append(("iq_ua", abs(idle.idd) * 1e6))
+    return figures, []
+
+
+def _loop(plots, options):
+    plot = plots[0]
+    margins = phase_margin(plot.get("frequency"), plot.get("tloop"))
+    figures = [("pm_deg", margins.pm_deg), ("ugf_hz", margins.ugf_hz), ("n_cross", margins.n_cross)]
+    notes = []
+    if margins.gm_db is None:
+        notes.append("gm_db: the phase never reaches -180 deg above the unity-gain frequency")
+    else:
+        figures.append(("gm_db", margins.gm_db))
+    return figures, notes
+
+
+def _step(plots, options):
+    plot = plots[0]
+    found = droop(plot.get("time"), plot.get("vout"), plot.get("iload"))
+    depths = (found["undershoot_mv"], found["overshoot_mv"])
+    if min(depths) <= 0:
+        raise MeasureError(f"vout shows no droop (undershoot {depths[0]:.6g} mV, overshoot {depths[1]:.6g} mV)")
+    figures = [("undershoot_mv", depths[0]), ("overshoot_mv", depths[1])]
+    for name in ("bounce_mv", "recovery_us", "ripple_mv"):
+        figures += [(name, value) for value in found[name]]
+    figures += [("bounce_pct", 100 * bounce / depth) for bounce, depth in zip(found["bounce_mv"], depths)]
+    return figures, []
+
+
+def _startup(plots, options):
+    figures = []
+    for plot in plots:
+        time, vout = plot.get("time"), plot.get("vout")
+        trigger = _first_edge(time, plot.get("en"), True, "en")
+        final, settle, overshoot = settling(time, vout, trigger)
+        if trigger - 1e-6 < time[0]:
+            raise MeasureError("less than 1 us of run before en rises")
+        before = abs(_mean(time, vout, trigger - 1e-6, trigger))
+        figures += [("vout_v", final), ("t_settle_us", settle), ("overshoot_mv", overshoot), ("vout_before_en_v", before)]
+    if options.ramp_plot:
+        plot = options.ramp_plot
+        time = plot.get("time")
+        final, settle, overshoot = settling(time, plot.get("vout"), first_above(time, plot.get("vdd")))
+        figures += [("ramp_vout_v", final), ("ramp_settle_us", settle), ("ramp_overshoot_mv", overshoot)]
+    return figures, []
+
+
+def _bias(plots, options):
+    enable, ramp = plots
+    time = enable.get("time")
+    after_enable, iref = start_time(time, enable.get("iref"), _first_edge(time, enable.get("en"), True, "en"))
+    time = ramp.get("time")
+    after_ramp, _ = start_time(time, ramp.get("iref"), first_above(time, ramp.get("vdd")))
+    return [("start_us", after_enable), ("start_us", after_ramp), ("iref_ua", iref * 1e6)], []
+
+
+def _psrr(plots, options):
+    plot = plots[0]
+    supply = plot.get("vdd")
+    if np.any(supply == 0):
+        raise MeasureError("vdd carries no AC stimulus")
+    return [("psrr_db", -gain_at(plot.get("frequency"), plot.get("vout") / supply, 1e6))], []
+
+
+def _noise(plots, options):
+    return [("vn_uvrms", integrated_noise(plot.get("frequency"), plot.get("onoise_spectrum")) * 1e6) for plot in plots], []
+
+
+def _gain(plots, options):
+    gain, corner = bandwidth(plots[0].get("frequency"), plots[0].get("h"))
+    return [("gain_db", gain), ("f3db_hz", corner)], []
+
+
+def _aux(plots, options):
+    plot = plots[0]
+    vout, current = plot.get("vout"), plot.get("ipg")
+    time = _check_time(plot.get("time"), [vout, current])
+    moved = np.flatnonzero(np.abs(vout - vout[0]) > 1e-3)
+    if len(moved) == 0:
+        raise MeasureError("vout never leaves its initial value by 1 mV")
+    index = int(moved[0])
+    start = time[0]
+    if index:
+        away = np.abs(vout[index - 1:index + 1] - vout[0])
+        start = time[index - 1] + (1e-3 - away[0]) / (away[1] - away[0]) * (time[index] - time[index - 1])
+    _, currents = _clip(time, current, start, time[-1])
+    return [("idle_na", float(np.abs(currents).max()) * 1e9)], []
+
+
+COMMANDS = {
+    "dc": (_dc, ["dc.raw"]),
+    "loop": (_loop, ["loop.raw"]),
+    "step": (_step, ["step.raw"]),
+    "startup": (_startup, ["startup_light.raw", "startup_heavy.raw"]),
+    "bias": (_bias, ["bias_en.raw", "bias_ramp.raw"]),
+    "psrr": (_psrr, ["psrr.raw"]),
+    "noise": (_noise, ["noise_light.raw", "noise_heavy.raw"]),
+    "gain": (_gain, ["gain.raw"]),
+    "aux": (_aux, ["aux.raw"]),
+}
+
+
+# COMMAND LINE
+
+class _Parser(argparse.ArgumentParser):
+    def error(self, message):
+        raise MeasureError(message)
+
+
+def _load(name, notes):
+    path = Path(os.environ.get("SIGNOFF_DIR") or ".") / name
+    plots = read_plots(path)
+    if len(plots) > 1:
+        notes.append(f"{name} holds {len(plots)} plots, and only the first is measured")
+    return plots[0]
+
+
+def main(arguments=None):
+    parser = _Parser(prog="python3 -m kalreg.measure")
+    parser.add_argument("command", choices=sorted(COMMANDS))
+    parser.add_argument("files", nargs="*")
+    parser.add_argument("--ramp")
+    command, notes = "", []
+    try:
+        options = parser.parse_args(arguments)
+        command = options.command
+        run, defaults = COMMANDS[command]
+        files = options.files or defaults
+        if len(files) != len(defaults):
+            raise MeasureError(f"takes {len(defaults)} raw files ({' '.join(defaults)}), got {len(files)}")
+        if options.ramp and command != "startup":
+            raise MeasureError("only startup takes --ramp")
+        plots = [_load(name, notes) for name in files]
+        options.ramp_plot = _load(options.ramp, notes) if options.ramp else None
+        # Every figure is checked below, so a division that goes wrong needs no warning of its own.
+        with np.errstate(divide="ignore", invalid="ignore"):
+            figures, more = run(plots, options)
+        for name, value in figures:
+            if not math.isfinite(value):
+                raise MeasureError(f"{name} came out as {value}")
+    except MeasureError as error:
+        print(f"kalreg.measure {command}: {error}" if command else f"kalreg.measure: {error}", file=sys.stderr)
+        return 2
+
+    for note in notes + more:
+        print(f"# {note}")
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,146 @@
+import math
+
+import numpy as np
+
+
+# LOOP GAINS
+
+def two_pole_loop():
+    """Poles at 100 Hz and 1 MHz, and A0 chosen so that |T| = 1 at exactly 1 MHz."""
+    frequency = np.logspace(0, 9, 361)
+    crossing, dominant, second = 1e6, 100.0, 1e6
+    gain = math.hypot(1, crossing / dominant) * math.hypot(1, crossing / second)
+    loop = gain / ((1 + 1j * frequency / dominant) * (1 + 1j * frequency / second))
+    margin = 180 - math.degrees(math.atan(crossing / dominant)) - math.degrees(math.atan(crossing / second))
+    return frequency, loop, {"pm_deg": margin, "ugf_hz": crossing, "n_cross": 1, "gm_db": None}
+
+
+def three_pole_loop():
+    """Three poles at 1 MHz and A0 = 4: |T| = 1 where (1 + x^2)^1.5 = 4, and -180 deg at x = sqrt(3) where |T| = 1/2."""
+    frequency = np.logspace(3, 9, 1201)
+    pole, gain = 1e6, 4.0
+    loop = gain / (1 + 1j * frequency / pole) ** 3
+    ratio = math.sqrt(4 ** (2 / 3) - 1)
+    margin = 180 - 3 * math.degrees(math.atan(ratio))
+    return frequency, loop, {"pm_deg": margin, "ugf_hz": ratio * pole, "n_cross": 1, "gm_db": 20 * math.log10(2)}
+
+
+def two_crossing_loop():
+    """Falls through 0 dB, peaks back above it and falls through again with less margin.
+
+    Gain and phase are straight in log frequency between knots that lie on the grid, so
+    interpolation gives exact answers: crossings at 10^(23/6), 10^5.25 (upward) and 10^6.25 Hz
+    with 85, 67.5 and 25 deg of margin, and -180 deg at 10^(41/6) Hz, where the gain is -35/3 dB.
+    """
+    decades = np.linspace(0, 9, 181)
+    gain = np.interp(decades, [0, 1, 3.5, 4, 5, 5.5, 6, 7, 9], [60, 60, 10, -5, -5, 5, 5, -15, -55])
+    phase = np.interp(decades, [0, 1, 4, 5, 6, 6.5, 7, 9], [0, -10, -100, -100, -150, -160, -190, -250])
+    loop = 10 ** (gain / 20) * np.exp(1j * np.radians(phase))
+    return 10 ** decades, loop, {"pm_deg": 25.0, "ugf_hz": 10 ** (23 / 6), "n_cross": 3, "gm_db": 35 / 3}
+
+
+# LOAD STEP
+
+RIPPLE_PERIOD = 100e-9
+
+
+def _ramps(time, knots):
+    return np.interp(time, [t for t, _ in knots], [v for _, v in knots])
+
+
+def load_step(flip=False):
+    """1 to 20 mA at 5 us and back at 12 us (midpoints of 10 ns edges), with a dip, a bounce and late ripple.
+
+    After the rise vout falls 80 mV below 0.900 V, rings 20 mV above its settled 0.895 V and
+    re-enters 1% of it for good 421 ns after the edge. After the fall it rises 60 mV above 0.895 V,
+    rings 12 mV below its settled 0.900 V and re-enters for good after 300 ns. The last 20% of each
+    window carries a 1 mV peak-to-peak ripple over whole periods. flip mirrors vout about 0.9 V.
+    """
+    rise, fall, end = 5e-6, 12e-6, 20e-6
+    time = np.arange(0, end + 0.5e-9, 1e-9)
+    iload = _ramps(time, [(0, 1e-3), (rise - 5e-9, 1e-3), (rise + 5e-9, 20e-3), (fall - 5e-9, 20e-3), (fall + 5e-9, 1e-3), (end, 1e-3)])
+    vout = _ramps(time, [
+        (0, 0.900), (rise, 0.900), (rise + 20e-9, 0.820), (rise + 200e-9, 0.915), (rise + 600e-9, 0.895),
+        (fall, 0.895), (fall + 20e-9, 0.955), (fall + 200e-9, 0.888), (fall + 600e-9, 0.900), (end, 0.900)])
+
+    for start, stop in ((rise, fall), (fall, end)):
+        tail = (time >= stop - 0.2 * (stop - start)) & (time <= stop)
+        vout[tail] += 0.5e-3 * np.sin(2 * np.pi * (time[tail] - start) / RIPPLE_PERIOD)
+    if flip:
+        vout = 1.8 - vout
+
+    expected = {
+        "undershoot_mv": 80.0, "overshoot_mv": 60.0,
+        "bounce_mv": [20.0, 12.0], "recovery_us": [0.421, 0.300],
+        "ripple_mv": [1.0, 1.0], "bounce_pct": [25.0, 20.0],
+    }
+    return {"time": time, "vout": vout, "iload": iload}, expected
+
+
+# START-UP
+
+def start_up(order, trigger=2e-6, final=0.9, tau=1e-6, before=-3e-3):
+    """A first-order or second-order (zeta 0.5) rise to final after EN's midpoint at trigger."""
+    time = np.arange(0, 40e-6 + 0.5e-9, 2e-9)
+    en = np.interp(time, [0, trigger - 5e-9, trigger + 5e-9, time[-1]], [0, 0, 1.2, 1.2])
+    after = np.clip(time - trigger, 0, None)
+    if order == 1:
+        rise = 1 - np.exp(-after / tau)
+    else:
+        zeta, omega = 0.5, 1 / tau
+        damped = omega * math.sqrt(1 - zeta ** 2)
+        rise = 1 - np.exp(-zeta * omega * after) * (np.cos(damped * after) + zeta / math.sqrt(1 - zeta ** 2) * np.sin(damped * after))
+    vout = before + (final - before) * rise
+    expected = {"vout_v": final, "vout_before_en_v": abs(before)}
+    if order == 1:
+        # 2% of final is reached when the remaining (final - before) e^(-t/tau) equals 0.02 final
+        expected["t_settle_us"] = tau * math.log((final - before) / (0.02 * final)) * 1e6
+        expected["overshoot_mv"] = 0.0
+    else:
+        expected["overshoot_mv"] = (final - before) * math.exp(-math.pi * zeta / math.sqrt(1 - zeta ** 2)) * 1e3
+    return {"time": time, "vout": vout, "en": en}, expected
+
+
+# DC STAIRCASE
+
+def staircase():
+    """Plateaus of 10 us in the order 0, 2 mA, 0.1 mA, 20 mA with 10 ns edges, each settling from a 5 mV kick."""
+    levels = [(0.0, 0.905), (2e-3, 0.899), (0.1e-3, 0.903), (20e-3, 0.891)]
+    quiescent = 80e-6
+    time = np.arange(0, 40e-6 + 0.5e-9, 5e-9)
+    knots = [(0.0, 0.0)]
+    vout = np.zeros_like(time)
+    for index, (current, volts) in enumerate(levels):
+        start = index * 10e-6
+        if index:
+            knots += [(start - 5e-9, levels[index - 1][0]), (start + 5e-9, current)]
+        inside = time >= start
+        vout[inside] = volts - 5e-3 * np.exp(-(time[inside] - start) / 0.3e-6)
+    knots.append((time[-1], levels[-1][0]))
+    iload = _ramps(time, knots)
+    expected = {"vout_v": [0.903, 0.899, 0.891], "load_reg_mv": 12.0, "vout_noload_v": 0.905, "iq_ua": 80.0}
+    return {"time": time, "vout": vout, "iload": iload, "idd": quiescent + iload}, expected
+
+
+# BIAS START-UP
+
+def bias_start(by_enable, tau=1e-6, current=10e-6):
+    """iref rising as 1 - exp(-t/tau) after EN's midpoint or after VDD passes 5% of 1.2 V."""
+    time = np.arange(0, 30e-6 + 0.5e-9, 5e-9)
+    if by_enable:
+        trigger = 2e-6
+        control = np.interp(time, [0, trigger - 5e-9, trigger + 5e-9, time[-1]], [0, 0, 1.2, 1.2])
+    else:
+        ramp_start, ramp = 1e-6, 10e-6
+        control = np.interp(time, [0, ramp_start, ramp_start + ramp, time[-1]], [0, 0, 1.2, 1.2])
+        trigger = ramp_start + 0.05 * ramp
+    iref = current * (1 - np.exp(-np.clip(time - trigger, 0, None) / tau))
+    vectors = {"time": time, "iref": iref, ("en" if by_enable else "vdd"): control}
+    return vectors, {"start_us": tau * math.log(10) * 1e6, "iref_ua": current * 1e6}
+
+
+# NOISE
+
+def flat_noise(density, low=1.0, high=1e7):
+    frequency = np.logspace(math.log10(low), math.log10(high), 71)
+    return frequency, np.full_like(frequency, density)
