@@ -323,7 +323,7 @@ def phase_margin(frequency, loop):
 
     decibels = 20 * np.log10(np.abs(loop))
     phase = np.degrees(np.unwrap(np.angle(loop)))
-    # A loop of the wrong sign starts near 180 deg and would pass with a margin near 270 deg.
+    # A loop of the wrong sign starts near 180 deg and would pass with a margin 180 deg too large.
     if abs(phase[0]) > 90:
         raise MeasureError(f"loop gain phase is {phase[0]:.1f} deg at {frequency[0]:.3g} Hz, not near 0: check the sign of the loop gain")
     logf = np.log10(frequency)
@@ -618,20 +618,26 @@ def _startup(plots, options):
         before = abs(_mean(time, vout, trigger - 1e-6, trigger))
         figures += [("vout_v", final), ("t_settle_us", settle), ("overshoot_mv", overshoot), ("vout_before_en_v", before)]
     if options.ramp_plot:
-        plot = options.ramp_plot
-        time = plot.get("time")
-        final, settle, overshoot = settling(time, plot.get("vout"), first_above(time, plot.get("vdd")))
-        figures += [("ramp_vout_v", final), ("ramp_settle_us", settle), ("ramp_overshoot_mv", overshoot)]
+        figures += _ramp([options.ramp_plot], options)[0]
     return figures, []
 
 
+def _ramp(plots, options):
+    time = plots[0].get("time")
+    final, settle, overshoot = settling(time, plots[0].get("vout"), first_above(time, plots[0].get("vdd")))
+    return [("ramp_vout_v", final), ("ramp_settle_us", settle), ("ramp_overshoot_mv", overshoot)], []
+
+
 def _bias(plots, options):
-    enable, ramp = plots
+    enable, ramp, slow_ramp = plots
     time = enable.get("time")
     after_enable, iref = start_time(time, enable.get("iref"), _first_edge(time, enable.get("en"), True, "en"))
-    time = ramp.get("time")
-    after_ramp, _ = start_time(time, ramp.get("iref"), first_above(time, ramp.get("vdd")))
-    return [("start_us", after_enable), ("start_us", after_ramp), ("iref_ua", iref * 1e6)], []
+    after_ramps = []
+    for plot in (ramp, slow_ramp):
+        time = plot.get("time")
+        after_ramps.append(start_time(time, plot.get("iref"), first_above(time, plot.get("vdd")))[0])
+    figures = [("start_us", after_enable), ("start_us", after_ramps[0]), ("start_ramp10_us", after_ramps[1])]
+    return figures + [("iref_ua", iref * 1e6)], []
 
 
 def _psrr(plots, options):
@@ -672,7 +678,8 @@ COMMANDS = {
     "loop": (_loop, ["loop.raw"]),
     "step": (_step, ["step.raw"]),
     "startup": (_startup, ["startup_light.raw", "startup_heavy.raw"]),
-    "bias": (_bias, ["bias_en.raw", "bias_ramp.raw"]),
+    "ramp": (_ramp, ["ramp.raw"]),
+    "bias": (_bias, ["bias_en.raw", "bias_ramp.raw", "bias_ramp10.raw"]),
     "psrr": (_psrr, ["psrr.raw"]),
     "noise": (_noise, ["noise_light.raw", "noise_heavy.raw"]),
     "gain": (_gain, ["gain.raw"]),

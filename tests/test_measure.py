@@ -93,6 +93,14 @@ def test_step_figures(tmp_path, binary):
     assert found["bounce_pct"] == pytest.approx(expected["bounce_pct"], abs=0.05)
 
 
+def test_second_step_ends_the_window():
+    vectors, expected = synthetic.load_step(repeat=True)
+    found = measure.droop(vectors["time"], vectors["vout"], vectors["iload"])
+    assert found["overshoot_mv"] == pytest.approx(expected["overshoot_mv"], abs=0.01)
+    assert found["bounce_mv"] == pytest.approx(expected["bounce_mv"], abs=0.01)
+    assert found["recovery_us"] == pytest.approx(expected["recovery_us"], abs=0.002)
+
+
 def test_flipped_step_differs():
     vectors, expected = synthetic.load_step(flip=True)
     found = measure.droop(vectors["time"], vectors["vout"], vectors["iload"])
@@ -125,31 +133,33 @@ def test_worst_pick_in_both_orders():
 def test_startup_figures(tmp_path):
     light, light_expected = synthetic.start_up(order=1)
     heavy, heavy_expected = synthetic.start_up(order=2)
-    rawfile.write_raw(tmp_path / "startup_light.raw", light)
-    rawfile.write_raw(tmp_path / "startup_heavy.raw", heavy)
-    found = figures(run(tmp_path, "startup", "startup_light.raw", "startup_heavy.raw"))
+    ramp, ramp_expected = synthetic.start_up(order=1, trigger=1.5e-6)
+    del ramp["en"]
+    ramp["vdd"] = np.interp(ramp["time"], [0, 1e-6, 11e-6], [0, 0, 1.2])
+    assert measure.first_above(ramp["time"], ramp["vdd"]) == pytest.approx(1.5e-6, abs=1e-12)
+    for name, vectors in (("startup_light.raw", light), ("startup_heavy.raw", heavy), ("startup_ramp.raw", ramp)):
+        rawfile.write_raw(tmp_path / name, vectors)
+
+    found = figures(run(tmp_path, "startup", "startup_light.raw", "startup_heavy.raw", "--ramp", "startup_ramp.raw"))
     assert found["vout_v"] == pytest.approx([0.9, 0.9], abs=1e-6)
     assert found["t_settle_us"][0] == pytest.approx(light_expected["t_settle_us"], abs=0.005)
     assert found["overshoot_mv"] == pytest.approx([0.0, heavy_expected["overshoot_mv"]], abs=0.05)
     assert found["vout_before_en_v"] == pytest.approx([0.003, 0.003], abs=1e-6)
-
-
-def test_startup_after_supply_ramp():
-    vectors, expected = synthetic.start_up(order=1, trigger=1.5e-6)
-    vdd = np.interp(vectors["time"], [0, 1e-6, 11e-6], [0, 0, 1.2])
-    trigger = measure.first_above(vectors["time"], vdd)
-    assert trigger == pytest.approx(1.5e-6, abs=1e-12)
-    final, settle, overshoot = measure.settling(vectors["time"], vectors["vout"], trigger)
-    assert settle == pytest.approx(expected["t_settle_us"], abs=0.005)
+    assert found["ramp_vout_v"] == [pytest.approx(0.9, abs=1e-6)]
+    assert found["ramp_settle_us"] == [pytest.approx(ramp_expected["t_settle_us"], abs=0.005)]
+    assert found["ramp_overshoot_mv"] == [pytest.approx(0.0, abs=0.05)]
 
 
 def test_bias_start(tmp_path):
     enable, expected = synthetic.bias_start(by_enable=True)
-    ramp, _ = synthetic.bias_start(by_enable=False)
+    ramp, _ = synthetic.bias_start(by_enable=False, ramp=1e-6)
+    slow_ramp, slow_expected = synthetic.bias_start(by_enable=False, tau=3e-6)
     rawfile.write_raw(tmp_path / "bias_en.raw", enable)
     rawfile.write_raw(tmp_path / "bias_ramp.raw", ramp)
+    rawfile.write_raw(tmp_path / "bias_ramp10.raw", slow_ramp)
     found = figures(run(tmp_path, "bias"))
     assert found["start_us"] == pytest.approx([expected["start_us"]] * 2, abs=0.005)
+    assert found["start_ramp10_us"] == [pytest.approx(slow_expected["start_us"], abs=0.005)]
     assert found["iref_ua"] == [pytest.approx(expected["iref_ua"], rel=1e-6)]
 
 

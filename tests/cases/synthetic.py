@@ -48,20 +48,28 @@ def _ramps(time, knots):
     return np.interp(time, [t for t, _ in knots], [v for _, v in knots])
 
 
-def load_step(flip=False):
+def load_step(flip=False, repeat=False):
     """1 to 20 mA at 5 us and back at 12 us (midpoints of 10 ns edges), with a dip, a bounce and late ripple.
 
     After the rise vout falls 80 mV below 0.900 V, rings 20 mV above its settled 0.895 V and
     re-enters 1% of it for good 421 ns after the edge. After the fall it rises 60 mV above 0.895 V,
-    rings 12 mV below its settled 0.900 V and re-enters for good after 300 ns. The last 20% of each
-    window carries a 1 mV peak-to-peak ripple over whole periods. flip mirrors vout about 0.9 V.
+    rings 12 mV below its settled 0.900 V and re-enters for good after 300 ns. The last 1.4 us before
+    the fall and the last 1.6 us before 20 us carry a ripple of 1 mV peak to peak. flip mirrors vout
+    about 0.9 V, and repeat adds a second rise at 20 us, which must end the window after the fall.
     """
     rise, fall, end = 5e-6, 12e-6, 20e-6
-    time = np.arange(0, end + 0.5e-9, 1e-9)
-    iload = _ramps(time, [(0, 1e-3), (rise - 5e-9, 1e-3), (rise + 5e-9, 20e-3), (fall - 5e-9, 20e-3), (fall + 5e-9, 1e-3), (end, 1e-3)])
-    vout = _ramps(time, [
+    iload_knots = [(0, 1e-3), (rise - 5e-9, 1e-3), (rise + 5e-9, 20e-3), (fall - 5e-9, 20e-3), (fall + 5e-9, 1e-3), (end, 1e-3)]
+    vout_knots = [
         (0, 0.900), (rise, 0.900), (rise + 20e-9, 0.820), (rise + 200e-9, 0.915), (rise + 600e-9, 0.895),
-        (fall, 0.895), (fall + 20e-9, 0.955), (fall + 200e-9, 0.888), (fall + 600e-9, 0.900), (end, 0.900)])
+        (fall, 0.895), (fall + 20e-9, 0.955), (fall + 200e-9, 0.888), (fall + 600e-9, 0.900), (end, 0.900)]
+    last = end
+    if repeat:
+        last = end + 10e-6
+        iload_knots[-1:] = [(end - 5e-9, 1e-3), (end + 5e-9, 20e-3), (last, 20e-3)]
+        vout_knots += [(end + 20e-9, 0.820), (end + 200e-9, 0.915), (end + 600e-9, 0.895), (last, 0.895)]
+    time = np.arange(0, last + 0.5e-9, 1e-9)
+    iload = _ramps(time, iload_knots)
+    vout = _ramps(time, vout_knots)
 
     for start, stop in ((rise, fall), (fall, end)):
         tail = (time >= stop - 0.2 * (stop - start)) & (time <= stop)
@@ -124,14 +132,14 @@ def staircase():
 
 # BIAS START-UP
 
-def bias_start(by_enable, tau=1e-6, current=10e-6):
+def bias_start(by_enable, tau=1e-6, current=10e-6, ramp=10e-6):
     """iref rising as 1 - exp(-t/tau) after EN's midpoint or after VDD passes 5% of 1.2 V."""
     time = np.arange(0, 30e-6 + 0.5e-9, 5e-9)
     if by_enable:
         trigger = 2e-6
         control = np.interp(time, [0, trigger - 5e-9, trigger + 5e-9, time[-1]], [0, 0, 1.2, 1.2])
     else:
-        ramp_start, ramp = 1e-6, 10e-6
+        ramp_start = 1e-6
         control = np.interp(time, [0, ramp_start, ramp_start + ramp, time[-1]], [0, 0, 1.2, 1.2])
         trigger = ramp_start + 0.05 * ramp
     iref = current * (1 - np.exp(-np.clip(time - trigger, 0, None) / tau))
