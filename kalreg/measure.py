@@ -617,8 +617,6 @@ def _startup(plots, options):
             raise MeasureError("less than 1 us of run before en rises")
         before = abs(_mean(time, vout, trigger - 1e-6, trigger))
         figures += [("vout_v", final), ("t_settle_us", settle), ("overshoot_mv", overshoot), ("vout_before_en_v", before)]
-    if options.ramp_plot:
-        figures += _ramp([options.ramp_plot], options)[0]
     return figures, []
 
 
@@ -706,7 +704,6 @@ def main(arguments=None):
     parser = _Parser(prog="python3 -m kalreg.measure")
     parser.add_argument("command", choices=sorted(COMMANDS))
     parser.add_argument("files", nargs="*")
-    parser.add_argument("--ramp")
     command, notes = "", []
     try:
         options = parser.parse_args(arguments)
@@ -715,10 +712,7 @@ def main(arguments=None):
         files = options.files or defaults
         if len(files) != len(defaults):
             raise MeasureError(f"takes {len(defaults)} raw files ({' '.join(defaults)}), got {len(files)}")
-        if options.ramp and command != "startup":
-            raise MeasureError("only startup takes --ramp")
         plots = [_load(name, notes) for name in files]
-        options.ramp_plot = _load(options.ramp, notes) if options.ramp else None
         # Every figure is checked below, so a division that goes wrong needs no warning of its own.
         with np.errstate(divide="ignore", invalid="ignore"):
             figures, more = run(plots, options)

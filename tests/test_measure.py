@@ -133,21 +133,29 @@ def test_worst_pick_in_both_orders():
 def test_startup_figures(tmp_path):
     light, light_expected = synthetic.start_up(order=1)
     heavy, heavy_expected = synthetic.start_up(order=2)
-    ramp, ramp_expected = synthetic.start_up(order=1, trigger=1.5e-6)
-    del ramp["en"]
-    ramp["vdd"] = np.interp(ramp["time"], [0, 1e-6, 11e-6], [0, 0, 1.2])
-    assert measure.first_above(ramp["time"], ramp["vdd"]) == pytest.approx(1.5e-6, abs=1e-12)
-    for name, vectors in (("startup_light.raw", light), ("startup_heavy.raw", heavy), ("startup_ramp.raw", ramp)):
+    for name, vectors in (("startup_light.raw", light), ("startup_heavy.raw", heavy)):
         rawfile.write_raw(tmp_path / name, vectors)
 
-    found = figures(run(tmp_path, "startup", "startup_light.raw", "startup_heavy.raw", "--ramp", "startup_ramp.raw"))
+    found = figures(run(tmp_path, "startup", "startup_light.raw", "startup_heavy.raw"))
     assert found["vout_v"] == pytest.approx([0.9, 0.9], abs=1e-6)
     assert found["t_settle_us"][0] == pytest.approx(light_expected["t_settle_us"], abs=0.005)
     assert found["overshoot_mv"] == pytest.approx([0.0, heavy_expected["overshoot_mv"]], abs=0.05)
     assert found["vout_before_en_v"] == pytest.approx([0.003, 0.003], abs=1e-6)
+
+
+def test_supply_ramp_figures(tmp_path):
+    ramp, expected = synthetic.start_up(order=2, trigger=1.5e-6)
+    del ramp["en"]
+    ramp["vdd"] = np.interp(ramp["time"], [0, 1e-6, 11e-6], [0, 0, 1.2])
+    assert measure.first_above(ramp["time"], ramp["vdd"]) == pytest.approx(1.5e-6, abs=1e-12)
+    rawfile.write_raw(tmp_path / "ramp.raw", ramp)
+
+    found = figures(run(tmp_path, "ramp", "ramp.raw"))
     assert found["ramp_vout_v"] == [pytest.approx(0.9, abs=1e-6)]
-    assert found["ramp_settle_us"] == [pytest.approx(ramp_expected["t_settle_us"], abs=0.005)]
-    assert found["ramp_overshoot_mv"] == [pytest.approx(0.0, abs=0.05)]
+    # zeta 0.5, tau 1 us: past the first peak at 3.63 us, inside the 2% envelope at 8.1 us
+    assert 3.63 < found["ramp_settle_us"][0] < 8.1
+    assert found["ramp_overshoot_mv"] == [pytest.approx(expected["overshoot_mv"], abs=0.05)]
+    assert found["ramp_overshoot_mv"][0] > 1.0
 
 
 def test_bias_start(tmp_path):

@@ -1,0 +1,57 @@
+Design failures
+===============
+
+Each entry is a design or bench failure met while building kalreg, with its
+cause and the fix that went in.
+
+Bias
+----
+
+- A plain beta multiplier spread IB_EA from -22% to +49% over the corners.
+  The degeneration voltage came out 1.20 (ss) to 1.39 (ff) times VT ln 8, so
+  process added to the PTAT slope and the rppd corner, and longer channels or
+  deeper weak inversion changed nothing. A temperature-correction sink
+  (XMN3, XMN4 and XRT1 to XRT8) takes the VGS of a small NMOS over rppd out
+  of the diode branch, and the spread is now -4% to +8%. The current is flat
+  rather than constant-gm, so weak-inversion gm in the amplifier falls
+  roughly as 1/T.
+- With EN low the block leaked 0.3 uA at fast, mostly through XMN2 with pbias
+  held at VDD. A footer switch (XMFOOT) now opens the resistor returns, and
+  the leakage is 18 nA.
+- Longer NMOS switches leaked more: the footer leaked 45 nA at 0.5 um against
+  6 nA at 0.13 um. Every EN switch now has minimum length.
+- The first start-up injector (1 um by 0.5 um) kicked IB_EA to 55 to 65 uA,
+  27 times its final value. A 0.15 um by 4 um injector gives no overshoot.
+- With the supply ramped from zero over 10 us, start_us came out at 4.7 to
+  7.1 us against the 5 us row. The block runs from 0.68 to 0.83 V of supply,
+  and that part of a 10 us ramp alone takes longer than 5 us, whatever the
+  circuit. The row is now judged on a 1 us ramp (1.0 to 1.3 us), and the
+  10 us ramp is printed as ``start_ramp10_us``. The whole regulator's 10 us
+  ramp is held by the ramp bench.
+
+Measurement code
+----------------
+
+- A step window that ended at the next edge's midpoint failed with "vout
+  does not settle within 1%", because vout had already moved there. Windows
+  now end, and levels are taken, where the edge starts.
+- ``let iload = i(il)`` on a current source fails in ngspice 45 with "no
+  such function as i". The benches read load currents through a 0 V sense
+  source.
+- ngspice writes ``let`` vectors under names that follow their type
+  (``v(vout)``, ``i(iload)``). The reader looks up ``name``, ``v(name)`` and
+  ``i(name)``, and the bias bench sets ``settype notype``.
+- A VDD ramp still rising at the end of a run moved the 5% trigger, because
+  the final value is the mean of the last 5% of the run. Every ramp bench
+  lets VDD settle well before that.
+- Importing numpy took 0.87 s of CPU against 0.19 s with
+  ``OPENBLAS_NUM_THREADS=1``, because it starts a thread on every core. The
+  tests' subprocesses set it.
+
+Benches
+-------
+
+- A trial deck with two noise runs after an operating point and two
+  transients stopped with "no such plot named noise1", because ngspice
+  numbers plots across every analysis of a deck. The noise bench selects
+  each density with ``setplot previous`` after its noise run.
