@@ -29,6 +29,24 @@ Bias
   10 us ramp is printed as ``start_ramp10_us``. The whole regulator's 10 us
   ramp is held by the ramp bench.
 
+Supply monitor
+--------------
+
+- A single-stage comparator with a small NMOS pair, its gates at 0.75 V,
+  ran in strong inversion with a gain near 12 and lagged the ramp, so PG was
+  released at 1.06 to 1.09 V. A weak-inversion pair on a long tail and a
+  second stage release it at 1.037 V on the 10 us ramp.
+- A single 30 um pull-up PMOS with its gate at VDD leaked 25 nA into PG at
+  fast. Two stacked devices with their middle node pulled to VSS once PG is
+  released leave 0.66 nA.
+- Holding PG within 50 mV of VDD at a 0.5 V supply and slow_cold needs a
+  switch of 60 um or more, which leaks at least 1.3 nA into PG at fast. No
+  fix was found. The 30 um switch holds from 0.55 V, which is below the
+  0.68 V at which the bias starts, so the amplifier cannot pull PG down
+  before the hold is firm.
+- A deck parameter named ``ln`` clashed with ngspice's log function and was
+  renamed.
+
 Measurement code
 ----------------
 
