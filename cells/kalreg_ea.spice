@@ -2,41 +2,55 @@
 .subckt kalreg_ea VDD VSS EN INN INP OUT IB
 
 * BIAS
-XMB0  IB   IB   VSS VSS sg13_lv_nmos w=2u l=1u ng=2
-XMBP  vbp  IB   VSS VSS sg13_lv_nmos w=1u l=1u ng=1
-XMPB  vbp  vbp  VDD VDD sg13_lv_pmos w=2u l=8u ng=2
-XMPN  vbnc vbp  VDD VDD sg13_lv_pmos w=2u l=8u ng=2
-XMNC  vbnc vbnc VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1
-XMBC  vbpc IB   VSS VSS sg13_lv_nmos w=1u l=1u ng=1
-XMPC  vbpc vbpc VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+XMB0  IB   IB   VSS VSS sg13_lv_nmos w=2u l=1u ng=2  ; sinks IB, 1 um fingers are the NMOS unit
+XMBP  vbp  IB   VSS VSS sg13_lv_nmos w=1u l=1u ng=1  ; one unit, 1 uA into the PMOS reference
+XMPB  vbp  vbp  VDD VDD sg13_lv_pmos w=2u l=8u ng=2  ; PMOS reference, 0.5 uA per finger, long for matching
+XMPN  vbnc vbp  VDD VDD sg13_lv_pmos w=2u l=8u ng=2  ; 1 uA into the NMOS cascode bias
+XMNC  vbnc vbnc VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1  ; narrow, sets the pull-down cascode gate
+XMBC  vbpc IB   VSS VSS sg13_lv_nmos w=1u l=1u ng=1  ; 1 uA into the pull-up cascode bias
+XMPC  vbpc vbpc VDD VDD sg13_lv_pmos w=1u l=2u ng=1  ; leaves 0.14 to 0.18 V across the pull-up
 
 * INPUT PAIR
-XMT1  sp   IB   VSS VSS sg13_lv_nmos w=3u l=1u ng=3
+* The tail is split and the sources are joined through 29 kohm, so the pair
+* gm is set mostly by rppd and the unity-gain frequency holds over corners.
+XMT1  sp   IB   VSS VSS sg13_lv_nmos w=3u l=1u ng=3  ; 3 uA per side
 XMT2  sn   IB   VSS VSS sg13_lv_nmos w=3u l=1u ng=3
-XRD1  sp   smid VSS rppd w=0.5u l=28u
+XRD1  sp   smid VSS rppd w=0.5u l=28u  ; half of the source degeneration
 XRD2  smid sn   VSS rppd w=0.5u l=28u
-XM1   fa   INP  sp  VSS sg13_lv_nmos w=20u l=2u ng=2
+XM1   fa   INP  sp  VSS sg13_lv_nmos w=20u l=2u ng=2  ; 40 um2 for offset, weak inversion for headroom
 XM2   fb   INN  sn  VSS sg13_lv_nmos w=20u l=2u ng=2
 
-* BLEED SOURCES
-XMS1  fa   vbp  VDD VDD sg13_lv_pmos w=5u l=8u ng=5
+* FOLD NODES
+* The bleed sources take 2.5 of the 3 uA, so only 0.5 uA per side reaches the
+* output mirrors. This keeps the output conductance, and the error near VDD, small.
+XMS1  fa   vbp  VDD VDD sg13_lv_pmos w=5u l=8u ng=5  ; bleed, 2.5 uA, long for matching
 XMS2  fb   vbp  VDD VDD sg13_lv_pmos w=5u l=8u ng=5
+XMDA  fa   fa   VDD VDD sg13_lv_pmos w=4u l=2u ng=2  ; fold diode, short enough for a fold pole near 10 MHz
+XMDB  fb   fb   VDD VDD sg13_lv_pmos w=4u l=2u ng=2
 
-* FO2u DIODES AND MIRRORS
-XMDA  fa   fa   VDD VDD sg13_lv_pmos w={2*2u} l=2u ng=2
-XMDB  fb   fb   VDD VDD sg13_lv_pmos w={2*2u} l=2u ng=2
-XMPU  up   fa   VDD VDD sg13_lv_pmos w={3*2u} l=2u ng=3
-XMLB  nd   fb   VDD VDD sg13_lv_pmos w={3*2u} l=2u ng=3
-
-XMCU  OUT  vbpc up  VDD sg13_lv_pmos w=4u l=1u ng=1
-
-* PULL-DO2u MIRROR
-XMNC1 nd   vbnc x1  VSS sg13_lv_nmos w=2u l=2u ng=1
-XMN1  x1   nd   VSS VSS sg13_lv_nmos w=2u l=4u ng=1
-XMNC2 OUT  vbnc x2  VSS sg13_lv_nmos w=2u l=2u ng=1
+* OUTPUT
+* The pull-up is a single mirror device under a low-headroom cascode, so PG
+* reaches VDD - 0.15 V at ff and 105 C while the cascode drops out gracefully.
+XMPU  up   fa   VDD VDD sg13_lv_pmos w=6u l=2u ng=3  ; mirror gain 1.5 into PG
+XMCU  OUT  vbpc up  VDD sg13_lv_pmos w=4u l=1u ng=1  ; pull-up cascode
+XMLB  nd   fb   VDD VDD sg13_lv_pmos w=6u l=2u ng=3  ; mirror gain 1.5 into the pull-down
+XMNC1 nd   vbnc x1  VSS sg13_lv_nmos w=2u l=2u ng=1  ; pull-down cascode, reference side
+XMN1  x1   nd   VSS VSS sg13_lv_nmos w=2u l=4u ng=1  ; pull-down mirror, long for output resistance
+XMNC2 OUT  vbnc x2  VSS sg13_lv_nmos w=2u l=2u ng=1  ; keeps PG free down to 0.3 V
 XMN2  x2   nd   VSS VSS sg13_lv_nmos w=2u l=4u ng=1
 
 * PULL-UP WHILE DISABLED
-XMEN  OUT  EN   VDD VDD sg13_lv_pmos w=1u l=0.3u ng=1
+XMEN  OUT  EN   VDD VDD sg13_lv_pmos w=1u l=0.3u ng=1  ; holds the pass device off, leaks pA when EN is high
+
+* WIRE LOADS
+XCFA  fa   VSS cparasitic c=5f
+XCFB  fb   VSS cparasitic c=5f
+XCND  nd   VSS cparasitic c=3f
+XCUP  up   VSS cparasitic c=2f
+XCSP  sp   VSS cparasitic c=3f
+XCSN  sn   VSS cparasitic c=3f
+XCBP  vbp  VSS cparasitic c=10f
+XCBN  vbnc VSS cparasitic c=5f
+XCBC  vbpc VSS cparasitic c=5f
 
 .ends kalreg_ea
