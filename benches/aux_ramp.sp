@@ -22,10 +22,6 @@ set num_threads=1
 tran 1n 4.25u 0 2n
 let ipg = -i(VIPG)
 let vout = v(VOUT)
-meas tran ipg_max max ipg from=1u to=4.25u
-meas tran ipg_min min ipg from=1u to=4.25u
-let idle = max(abs(ipg_max), abs(ipg_min))*1e9
-echo "idle_na = $&idle"
 write aux.raw ipg vout
 .endc
 .end

@@ -21,13 +21,14 @@ IBMIN VDD IB_MIN 5u
 XCORE VDD 0 EN VREF VFB VOUT PG IB_EA IB_AUX kalreg_core
 XPASS VDD 0 PG VOUT IB_MIN kalreg_pass
 XDIV VOUT vfbd 0 kalreg_divider
-ILOAD VOUT 0 2m
+ILOAD VOUT 0 2m  ; mid-range load, PG 0.59 to 1.0 V over corners
 
 * LOOP BROKEN FOR AC
 * The 1 GH inductor closes the loop at DC so the operating point is the
 * regulating one, and the 1 F capacitor drives the amplifier input in AC.
-* VOUT is held in AC by 1 F. Otherwise the pass device multiplies its own
-* gate leakage into PG by its gain into the current-source load.
+* VOUT is held in AC by 1 F. Otherwise the pass device, with its gain into
+* the current-source load, multiplies the small current that its gate draws
+* from PG, and the figure no longer describes the amplifier.
 LDC vfbd VFB 1e9
 CAC vin VFB 1
 VAC vin 0 dc 0 ac 1

@@ -29,8 +29,9 @@ XMDA  fa   fa   VDD VDD sg13_lv_pmos w=4u l=2u ng=2  ; fold diode, short enough 
 XMDB  fb   fb   VDD VDD sg13_lv_pmos w=4u l=2u ng=2
 
 * OUTPUT
-* The pull-up is a single mirror device under a low-headroom cascode, so PG
-* reaches VDD - 0.15 V at ff and 105 C while the cascode drops out gracefully.
+* The pull-up is a single mirror device under a low-headroom cascode. Near VDD
+* the cascode drops out first and the mirror device alone keeps a gain of 75
+* at VDD - 0.17 V (ff, 105 C), where a folded PMOS cascode kept less than 5.
 XMPU  up   fa   VDD VDD sg13_lv_pmos w=6u l=2u ng=3  ; mirror gain 1.5 into PG
 XMCU  OUT  vbpc up  VDD sg13_lv_pmos w=4u l=1u ng=1  ; pull-up cascode
 XMLB  nd   fb   VDD VDD sg13_lv_pmos w=6u l=2u ng=3  ; mirror gain 1.5 into the pull-down

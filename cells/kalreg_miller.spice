@@ -1,13 +1,14 @@
 * kalreg_miller
 .subckt kalreg_miller PG VOUT
 
-* Rz sits above 1/gm of the pass device (about 340 ohm at 0.1 mA, hot), and
-* Rz with the 3.5 pF pass gate stays above 50 MHz. Taking it near 800 ohm
-* also damps the ring after a load step while the auxiliary loop is on.
-XRZ  PG  mid VOUT rppd w=2u l=6u  ; about 815 ohm at typical
-XCC  mid VOUT cap_cmim w=81.65u l=81.65u  ; 10 pF, unity gain near 0.6 MHz with the amplifier
+* Rz stays above 1/gm of the pass device at 0.1 mA and 105 C (340 ohm) and
+* keeps its pole with the pass gate above 50 MHz. Near 800 ohm it also damps
+* the ring after a load step, which 1.5 kohm did not.
+XRZ  PG  mid VOUT rppd w=2u l=6u  ; 730 to 900 ohm over corners
+XCC  mid VOUT cap_cmim w=81.65u l=81.65u  ; 10 pF, main-loop unity gain 0.34 to 0.64 MHz
 
-* The plate route runs over the output net, which is the only other port.
+* The block has no ground port, so the route load goes to VOUT, and the
+* resistor body is tied there too.
 XCM  mid VOUT cparasitic c=20f
 
 .ends kalreg_miller

@@ -69,7 +69,8 @@ nothing covers it yet, the column says so, and the item stands in
      - The startup bench loads the output with a resistor (45 ohm for
        20 mA, 9 kohm for 0.1 mA).
      - startup bench, ``vout_before_en_v`` (project row ``startup_before_en``,
-       within 10 mV of ground).
+       within 10 mV of ground). At fast the array's leakage through 9 kohm
+       gives 67 mV, which stands in the pending list.
    * - R7
      - The mismatch row names every corner, and CI draws samples only at
        typical.
@@ -83,8 +84,9 @@ nothing covers it yet, the column says so, and the item stands in
        so it can ring while the aux is on. The loop bench sees the aux at
        rest and passes.
      - serious
-     - Project rows on the step's bounce and recovery at every corner. A
-       loop run with the aux biased on is still to be built.
+     - Project rows on the step's bounce (at most a third of the
+       excursion) and recovery (within 1% in 5 us) at every corner. A loop
+       run with the aux biased on is still to be built.
      - Project rows ``step_bounce`` and ``step_recovery``. The loop run with
        the aux on is not built yet.
    * - S2
@@ -93,6 +95,9 @@ nothing covers it yet, the column says so, and the item stands in
        0.2 V once the supply passes the set point.
      - serious
      - Keep PG pulled to VDD until the supply is in range, then release it
-       as after an enable edge.
-     - ramp bench, project row ``ramp_overshoot`` (at most 50 mV, every
-       corner).
+       as after an enable edge. The core holds a supply monitor
+       (kalreg_supply_monitor) that compares 11/15 of VDD with VREF and
+       releases PG near 1.04 V.
+     - ramp bench, project rows ``ramp_function`` and ``ramp_overshoot``
+       (at most 50 mV, every corner); monitor bench for the threshold.
+       The overshoot is still 52 mV at fast and stands in the pending list.

@@ -47,6 +47,25 @@ Supply monitor
 - A deck parameter named ``ln`` clashed with ngspice's log function and was
   renamed.
 
+Whole regulator
+---------------
+
+- With EN tied to a supply that ramps over 10 us, the output overshot by
+  57 mV at typ and 84 mV at fast (ramp bench, interim core), because the
+  amplifier held PG near ground while VOUT followed VDD and then had to slew
+  PG up by about 0.75 V. The supply monitor now holds PG at VDD until the
+  supply passes about 1.04 V. The same bench then gave 3.5 mV at typ and
+  52.1 mV at fast, which is still over the 50 mV limit.
+- Before enable, the startup bench's 9 kohm load sat at 67 mV at fast,
+  against the 10 mV that shows the output starts from ground. The pass
+  array leaks several uA at 105 C with PG at VDD, and the minimum-current
+  sink is off with the bias. No fix is in yet; an output discharge switch
+  while EN is low is the usual one.
+- The first step runs of the whole regulator gave 164 mV of undershoot and
+  171 mV of overshoot at typ.
+  The aux sizing of the current core gives 130 mV and 158 mV at typ, and
+  the step still misses at slow, slow_cold and fast.
+
 Measurement code
 ----------------
 

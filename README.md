@@ -15,7 +15,40 @@ kalreg is a capacitor-less LDO hard macro for the 0.9 V core rail of an accelera
  EN ─ bias (beta multiplier + start-up) ───────┘   divider 1:5 (VFB = 5/6 VOUT)
 ```
 
-RESULTS_TABLE
+## Results
+
+Every figure below is from the schematic (transistors with estimated wire loads, no layout extracted yet) and comes from one run: `bash .ci/run` on a clean clone of commit 8979165 ("Core blocks from the block runs"), which ran `signoff run signoff/kalreg.toml` over the five locked corners and 30 mismatch samples of dc at typical. The model and the extracted core are not built yet, so no figure comes from them.
+
+| Row | Limit | typ | Worst over the corners | Status |
+|---|---|---|---|---|
+| Output after enable (function) | 0.864 to 0.936 V | 0.897 V | 0.896 V (fast_cold) | met |
+| Output, 0.1 to 20 mA | 0.864 to 0.936 V | 0.899 V | 0.898 to 0.902 V | met |
+| Output, 30 mismatch samples at typ | 0.864 to 0.936 V | | 0.883 to 0.906 V | met |
+| Phase margin at 0.1, 2 and 20 mA | at least 45 deg | 76.4 deg | 75.0 deg (fast_cold, 0.1 mA) | met |
+| Undershoot, 1 to 20 mA, 10 ns edges | at most 150 mV | 130.2 mV | 245.9 mV (slow) | missed at slow and slow_cold |
+| Overshoot, 20 to 1 mA | at most 150 mV | 157.6 mV | 170.8 mV (fast) | missed at typ, slow and fast |
+| Load regulation at slow | at most 20 mV | | 0.56 mV | met |
+| Quiescent current at typ | at most 150 uA | 108.4 uA | | met |
+| Start-up time, 0.1 and 20 mA | at most 10 us | 4.6 us | 6.2 us (slow_cold) | met |
+| Start-up overshoot | at most 50 mV | 5.8 mV | 15.2 mV (fast) | met |
+| Bias start-up, EN edge and 1 us ramp | at most 5 us | 0.97 us | 1.33 us (slow_cold) | met |
+| Model agreement | at most 20% | | | not built |
+| PSRR at 1 MHz, 20 mA (stretch) | at least 20 dB | 0.3 dB | -0.05 dB (slow), none at slow_cold | missed |
+| Output noise, 10 Hz to 1 MHz (stretch) | at most 200 uV | 76.4 uV | 86.7 uV (slow) | met |
+
+The project's own rows hold cases of the design review (doc/design_review.rst).
+
+| Row | Limit | typ | Worst over the corners | Status |
+|---|---|---|---|---|
+| Amplifier gain at PG with the aux connected | at least 60 dB | 70.7 dB | 62.2 dB (fast) | met |
+| Aux current into PG at a 0.4 mV/ns ramp | at most 50 nA | 2.5 nA | 46.8 nA (fast) | met |
+| Output before enable | at most 10 mV | 0.4 mV | 67 mV (fast) | missed at fast |
+| Bounce after each step, share of its depth | at most 33.3% | 0.16% | 0.47% (fast_cold) | met |
+| Recovery to within 1% after each edge | at most 5 us | 4.1 us | 4.7 us (slow_cold) | met |
+| Output after a 10 us supply ramp, EN high | 0.864 to 0.936 V | 0.900 V | 0.898 to 0.903 V | met |
+| Overshoot during that ramp | at most 50 mV | 3.5 mV | 52.1 mV (fast) | missed at fast |
+
+Every unmet row stands in `signoff/pending` with its figure and reason, so the run ends in SIGNOFF OPEN.
 
 ## Getting started
 
@@ -48,3 +81,5 @@ The project needs `signoff`, the sign-off tool installed on the machine (`signof
 | `signoff/` | the locked limits, the project's configuration and the pending list |
 | `tests/` | pytest cases, with their inputs in `tests/cases/` |
 | `doc/` | the design review table and the design failures |
+
+The IHP models come with the kit. ngspice, the kit and `signoff` are taken from the machine, and `.ci/run` fails at once where one of them is missing.
