@@ -99,5 +99,7 @@ nothing covers it yet, the column says so, and the item stands in
        (kalreg_supply_monitor) that compares 11/15 of VDD with VREF and
        releases PG near 1.04 V.
      - ramp bench, project rows ``ramp_function`` and ``ramp_overshoot``
-       (at most 50 mV, every corner); monitor bench for the threshold.
+       (at most 50 mV, every corner). The monitor bench prints the
+       threshold under ``signoff sim``, and ``signoff run`` skips it because
+       no row uses it.
        The overshoot is still 52 mV at fast and stands in the pending list.
