@@ -44,7 +44,7 @@ XMXP  gn    dp    VDD   VDD sg13_lv_pmos w=2.5u l=0.2u ng=5  ; current gain 5
 XMFN  gn    voffn VSS   VSS sg13_lv_nmos w=9u l=0.5u ng=9  ; 4.5 uA clamp against about 2.8 uA at rest
 XMGN  gn    gn    VSS   VSS sg13_lv_nmos w=0.15u l=0.13u ng=1  ; minimum width, GN swings high and the output stays small
 XMSK  xn    gn    VSS   VSS sg13_lv_nmos w=2.1u l=0.13u ng=14  ; current gain 14, about 0.2 mA at 10 mV/ns
-XMUN  xn    VSS   VDD   VDD sg13_lv_pmos w=0.15u l=12u ng=1  ; restore of RESTORE uA, on without bias so xn starts at VDD
+XMUN  xn    VSS   VDD   VDD sg13_lv_pmos w=0.15u l=12u ng=1  ; restore of 0.26 to 0.59 uA, on without bias so xn starts at VDD
 
 * The output reaches PG through 3 pF, so its leakage never sets a DC current
 * into PG. The charge it moves returns through the restore device over a few
