@@ -34,6 +34,10 @@ CAC vin VFB 1
 VAC vin 0 dc 0 ac 1
 CHOLD VOUT 0 1
 
+* The operating point of the AC run failed at slow_cold without these, and
+* ngspice's transient fallback then left the amplifier off.
+.nodeset v(VOUT)=0.9 v(PG)=0.6 v(VFB)=0.75
+
 .save v(PG) v(VFB) v(VOUT)
 .control
 set num_threads=1

@@ -61,7 +61,9 @@ nothing covers it yet, the column says so, and the item stands in
      - PG reaches VDD - 50 mV at fast with no load, and I_min exceeds three
        times the array's current at that gate voltage.
      - Row ``output_accuracy`` at fast and fast_cold; ``vout_noload_v``
-       printed by the dc bench at every corner.
+       printed by the dc bench at every corner. The amplifier needs PG at
+       VDD - 0.125 V with no load at fast rather than VDD - 50 mV, and
+       there it holds VOUT at 0.904 V.
    * - R6
      - A load current source that is on before enable drags VOUT to -0.6 to
        -0.9 V, so start-up is measured from a forward-biased junction.
@@ -102,4 +104,4 @@ nothing covers it yet, the column says so, and the item stands in
        (at most 50 mV, every corner). The monitor bench prints the
        threshold under ``signoff sim``, and ``signoff run`` skips it because
        no row uses it.
-       The overshoot is still 52 mV at fast and stands in the pending list.
+       The overshoot is 48.9 mV at fast, inside the limit by little.

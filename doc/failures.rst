@@ -47,6 +47,39 @@ Supply monitor
 - A deck parameter named ``ln`` clashed with ngspice's log function and was
   renamed.
 
+Core
+----
+
+- A classic folded cascode had no PMOS headroom near VDD at ff and 105 C.
+  Its gain fell below 5 at VDD - 0.17 V, and VOUT rose by 13 mV at 0.1 mA
+  and 28 mV at no load. The amplifier now folds into bleed sources with a
+  single-device pull-up, and the rise is 2.4 mV and 3.5 mV.
+- Mirror fingers of 1 um against 2 um left no output-branch current at
+  slow_cold, and the amplifier stuck with PG at 0 V. Every mirror finger now
+  has the same width.
+- Driving PG directly from a class-B aux pair leaked 60 to 100 nA per
+  device at ff and 105 C. Clamping the pair harder raised the threshold to 3
+  to 5 mV/ns and the undershoot to 160 to 200 mV. The output devices now
+  reach PG through 3 pF coupling capacitors.
+- 2 um long mirrors in the aux chain added about 5 ns of delay and 242 mV
+  of undershoot. Short mirrors with a pre-supply current took it out.
+- Weak-inversion NMOS bias units moved their current by 15% between 0.3 and
+  0.8 V of drain voltage, and the source half idled at 13 uA at fast. The
+  units are now 0.3 um by 8 um, with a separate weak-inversion diode for the
+  pre-sink.
+- The sink fired at enable when its tail came up before the pre-supply, and
+  unbiased restore devices left the coupling nodes at the wrong rail. The
+  tail now follows the PMOS reference, and the restore devices are gated
+  from the rails.
+- With a restore current of 0.08 uA the sink's coupling node was still
+  depleted 13 us after the bench's 0 to 1 mA step, and the undershoot at
+  slow was 246 mV in CI. At 0.26 to 0.59 uA the undershoot meets its row,
+  but the slow return of that node stretches recovery past 5 us at slow,
+  slow_cold and fast.
+- core_gain with VOUT free read 53 dB at fast, because the pass device's
+  gain multiplies the 1 nA that PG feeds into its gate. The bench holds
+  VOUT in AC with 1 F and reads 62 dB.
+
 Whole regulator
 ---------------
 
@@ -55,7 +88,12 @@ Whole regulator
   amplifier held PG near ground while VOUT followed VDD and then had to slew
   PG up by about 0.75 V. The supply monitor now holds PG at VDD until the
   supply passes about 1.04 V. The same bench then gave 3.5 mV at typ and
-  52.1 mV at fast, which is still over the 50 mV limit.
+  52.1 mV at fast, and 48.9 mV at fast once the aux restore current was
+  raised.
+- In CI the core_gain bench gave no value at slow_cold. The operating point
+  of its AC run failed, and ngspice's transient fallback left the amplifier
+  off, so the gain read -172 dB. Node sets on VOUT, PG and VFB now bring
+  both operating points to the regulating one (69.8 dB there).
 - Before enable, the startup bench's 9 kohm load sat at 67 mV at fast,
   against the 10 mV that shows the output starts from ground. The pass
   array leaks several uA at 105 C with PG at VDD, and the minimum-current

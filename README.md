@@ -17,38 +17,38 @@ kalreg is a capacitor-less LDO hard macro for the 0.9 V core rail of an accelera
 
 ## Results
 
-Every figure below is from the schematic (transistors with estimated wire loads, no layout extracted yet) and comes from one run: `bash .ci/run` on a clean clone of commit 8979165 ("Core blocks from the block runs"), which ran `signoff run signoff/kalreg.toml` over the five locked corners and 30 mismatch samples of dc at typical. The model and the extracted core are not built yet, so no figure comes from them.
+Every figure below is from the schematic (transistors with estimated wire loads, no layout extracted yet) and comes from one run: `bash .ci/run` on a clean clone of commit "Aux: stronger restore on the sink coupling node", which ran `signoff run signoff/kalreg.toml` over the five locked corners and 30 mismatch samples of dc at typical. In that run the core_gain bench gave no value at slow_cold, and the bench has since been given node sets for its operating point (`signoff sim` then gave 69.8 dB there). The model and the extracted core are not built yet, so no figure comes from them.
 
 | Row | Limit | typ | Worst over the corners | Status |
 |---|---|---|---|---|
-| Output after enable (function) | 0.864 to 0.936 V | 0.897 V | 0.896 V (fast_cold) | met |
-| Output, 0.1 to 20 mA | 0.864 to 0.936 V | 0.899 V | 0.898 to 0.902 V | met |
-| Output, 30 mismatch samples at typ | 0.864 to 0.936 V | | 0.883 to 0.906 V | met |
-| Phase margin at 0.1, 2 and 20 mA | at least 45 deg | 76.4 deg | 75.0 deg (fast_cold, 0.1 mA) | met |
-| Undershoot, 1 to 20 mA, 10 ns edges | at most 150 mV | 130.2 mV | 245.9 mV (slow) | missed at slow and slow_cold |
-| Overshoot, 20 to 1 mA | at most 150 mV | 157.6 mV | 170.8 mV (fast) | missed at typ, slow and fast |
-| Load regulation at slow | at most 20 mV | | 0.56 mV | met |
-| Quiescent current at typ | at most 150 uA | 108.4 uA | | met |
-| Start-up time, 0.1 and 20 mA | at most 10 us | 4.6 us | 6.2 us (slow_cold) | met |
-| Start-up overshoot | at most 50 mV | 5.8 mV | 15.2 mV (fast) | met |
+| Output after enable (function) | 0.864 to 0.936 V | 0.899 V | 0.893 V (slow_cold) | met |
+| Output, 0.1 to 20 mA | 0.864 to 0.936 V | 0.901 V | 0.899 to 0.903 V | met |
+| Output, 30 mismatch samples at typ | 0.864 to 0.936 V | | 0.892 to 0.907 V | met |
+| Phase margin at 0.1, 2 and 20 mA | at least 45 deg | 76.8 deg | 75.5 deg (fast_cold, 0.1 mA) | met |
+| Undershoot, 1 to 20 mA, 10 ns edges | at most 150 mV | 109.7 mV | 143.1 mV (slow) | met |
+| Overshoot, 20 to 1 mA | at most 150 mV | 157.5 mV | 170.7 mV (slow, fast) | missed at typ, slow and fast |
+| Load regulation at slow | at most 20 mV | | 2.2 mV | met |
+| Quiescent current at typ | at most 150 uA | 108.3 uA | | met |
+| Start-up time, 0.1 and 20 mA | at most 10 us | 5.0 us | 6.2 us (slow_cold) | met |
+| Start-up overshoot | at most 50 mV | 0.3 mV | 2.4 mV (slow) | met |
 | Bias start-up, EN edge and 1 us ramp | at most 5 us | 0.97 us | 1.33 us (slow_cold) | met |
 | Model agreement | at most 20% | | | not built |
-| PSRR at 1 MHz, 20 mA (stretch) | at least 20 dB | 0.3 dB | -0.05 dB (slow), none at slow_cold | missed |
-| Output noise, 10 Hz to 1 MHz (stretch) | at most 200 uV | 76.4 uV | 86.7 uV (slow) | met |
+| PSRR at 1 MHz, 20 mA (stretch) | at least 20 dB | 0.3 dB | -0.03 dB (slow) | missed |
+| Output noise, 10 Hz to 1 MHz (stretch) | at most 200 uV | 76.4 uV | 86.6 uV (slow) | met |
 
 The project's own rows hold cases of the design review (doc/design_review.rst).
 
 | Row | Limit | typ | Worst over the corners | Status |
 |---|---|---|---|---|
-| Amplifier gain at PG with the aux connected | at least 60 dB | 70.7 dB | 62.2 dB (fast) | met |
-| Aux current into PG at a 0.4 mV/ns ramp | at most 50 nA | 2.5 nA | 46.8 nA (fast) | met |
+| Amplifier gain at PG with the aux connected | at least 60 dB | 70.7 dB | 62.2 dB (fast), none at slow_cold in that run | met where measured |
+| Aux current into PG at a 0.4 mV/ns ramp | at most 50 nA | 2.5 nA | 47.1 nA (fast) | met |
 | Output before enable | at most 10 mV | 0.4 mV | 67 mV (fast) | missed at fast |
-| Bounce after each step, share of its depth | at most 33.3% | 0.16% | 0.47% (fast_cold) | met |
-| Recovery to within 1% after each edge | at most 5 us | 4.1 us | 4.7 us (slow_cold) | met |
-| Output after a 10 us supply ramp, EN high | 0.864 to 0.936 V | 0.900 V | 0.898 to 0.903 V | met |
-| Overshoot during that ramp | at most 50 mV | 3.5 mV | 52.1 mV (fast) | missed at fast |
+| Bounce after each step, share of its depth | at most 33.3% | 0.20% | 0.70% (slow) | met |
+| Recovery to within 1% after each edge | at most 5 us | 4.8 us | 5.49 us (slow_cold) | missed at slow_cold and fast |
+| Output after a 10 us supply ramp, EN high | 0.864 to 0.936 V | 0.901 V | 0.901 to 0.903 V | met |
+| Overshoot during that ramp | at most 50 mV | 0.003 mV | 48.9 mV (fast) | met |
 
-Every unmet row stands in `signoff/pending` with its figure and reason, so the run ends in SIGNOFF OPEN.
+Every unmet row stands in `signoff/pending` with its figure and reason.
 
 ## Getting started
 
