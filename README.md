@@ -17,7 +17,7 @@ kalreg is a capacitor-less LDO hard macro for the 0.9 V core rail of an accelera
 
 ## Results
 
-Every figure below is from the schematic (transistors with estimated wire loads, no layout extracted yet) and comes from one run: `bash .ci/run` on a clean clone of commit "Aux: stronger restore on the sink coupling node", which ran `signoff run signoff/kalreg.toml` over the five locked corners and 30 mismatch samples of dc at typical. In that run the core_gain bench gave no value at slow_cold, and the bench has since been given node sets for its operating point (`signoff sim` then gave 69.8 dB there). The model and the extracted core are not built yet, so no figure comes from them.
+Every figure below is from the schematic (transistors with estimated wire loads, no layout extracted yet) and comes from one run: `bash .ci/run` on a clean clone of commit 52bf978 ("Core gain bench node sets"), which ran `signoff run signoff/kalreg.toml` over the five locked corners and 30 mismatch samples of dc at typical and ended in SIGNOFF OPEN. The model and the extracted core are not built yet, so no figure comes from them.
 
 | Row | Limit | typ | Worst over the corners | Status |
 |---|---|---|---|---|
@@ -40,7 +40,7 @@ The project's own rows hold cases of the design review (doc/design_review.rst).
 
 | Row | Limit | typ | Worst over the corners | Status |
 |---|---|---|---|---|
-| Amplifier gain at PG with the aux connected | at least 60 dB | 70.7 dB | 62.2 dB (fast), none at slow_cold in that run | met where measured |
+| Amplifier gain at PG with the aux connected | at least 60 dB | 70.7 dB | 62.2 dB (fast) | met |
 | Aux current into PG at a 0.4 mV/ns ramp | at most 50 nA | 2.5 nA | 47.1 nA (fast) | met |
 | Output before enable | at most 10 mV | 0.4 mV | 67 mV (fast) | missed at fast |
 | Bounce after each step, share of its depth | at most 33.3% | 0.20% | 0.70% (slow) | met |
