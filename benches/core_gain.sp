@@ -2,6 +2,8 @@ kalreg core: amplifier gain at PG with the aux loop connected
 .include cells/kalreg_core.spice
 .include cells/kalreg_pass.spice
 .include cells/kalreg_divider.spice
+.include cells/kalreg_bias.spice
+.include cells/kalreg_supply_monitor.spice
 
 * SUPPLY, REFERENCE AND ENABLE
 VSUP vsup 0 {vdd}
@@ -11,17 +13,15 @@ RREF vrefs VREF 10k
 VENS ens 0 {vdd}
 REN ens EN 1k
 
-* BIAS CURRENTS
-* Bench stand-ins for the bias block at its typical currents.
-IBEA VDD IB_EA 2u
-IBAUX VDD IB_AUX 1u
-IBMIN VDD IB_MIN 5u
+* BIAS AND SUPPLY MONITOR
+XBIAS VDD 0 EN IB_EA IB_AUX IB_MIN kalreg_bias
+XMON VDD 0 EN VREF PG kalreg_supply_monitor
 
 * CORE, PASS DEVICE AND DIVIDER
 XCORE VDD 0 EN VREF VFB VOUT PG IB_EA IB_AUX kalreg_core
-XPASS VDD 0 PG VOUT IB_MIN kalreg_pass
+XPASS VDD 0 EN PG VOUT IB_MIN kalreg_pass
 XDIV VOUT vfbd 0 kalreg_divider
-ILOAD VOUT 0 2m  ; mid-range load, PG 0.59 to 1.0 V over corners
+ILOAD VOUT 0 {iload}
 
 * LOOP BROKEN FOR AC
 * The 1 GH inductor closes the loop at DC so the operating point is the
@@ -36,7 +36,7 @@ CHOLD VOUT 0 1
 
 * The operating point of the AC run failed at slow_cold without these, and
 * ngspice's transient fallback then left the amplifier off.
-.nodeset v(VOUT)=0.9 v(PG)=0.6 v(VFB)=0.75
+.nodeset v(VOUT)=0.9 v(VFB)=0.75 v(PG)={vdd-0.4}
 
 .save v(PG) v(VFB) v(VOUT)
 .control

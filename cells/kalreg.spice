@@ -3,12 +3,14 @@
 .include kalreg_pass.spice
 .include kalreg_divider.spice
 .include kalreg_bias.spice
+.include kalreg_supply_monitor.spice
 
 .subckt kalreg VDD VSS VREF EN VOUT
 XCORE VDD VSS EN VREF VFB VOUT PG IB_EA IB_AUX kalreg_core
-XPASS VDD VSS PG VOUT IB_MIN kalreg_pass
+XPASS VDD VSS EN PG VOUT IB_MIN kalreg_pass
 XDIV  VOUT VFB VSS kalreg_divider
 XBIAS VDD VSS EN IB_EA IB_AUX IB_MIN kalreg_bias
+XMON  VDD VSS EN VREF PG kalreg_supply_monitor
 
 * bias routes from the bias block to the core and the pass array
 XCIEA IB_EA VSS cparasitic c=30f

@@ -2,14 +2,12 @@
 .include kalreg_ea.spice
 .include kalreg_miller.spice
 .include kalreg_aux.spice
-.include kalreg_supply_monitor.spice
 
 .subckt kalreg_core VDD VSS EN VREF VFB VOUT PG IB_EA IB_AUX
 
 XEA   VDD VSS EN VREF VFB PG IB_EA kalreg_ea
 XMIL  PG VOUT kalreg_miller
 XAUX  VDD VSS VOUT PG IB_AUX kalreg_aux
-XMON  VDD VSS EN VREF PG kalreg_supply_monitor
 
 * WIRE LOADS
 XCPG  PG    VSS cparasitic c=30f  ; amplifier, Miller and aux taps

@@ -40,6 +40,35 @@ XMN1  x1   nd   VSS VSS sg13_lv_nmos w=2u l=4u ng=1  ; pull-down mirror, long fo
 XMNC2 OUT  vbnc x2  VSS sg13_lv_nmos w=2u l=2u ng=1  ; keeps PG free down to 0.3 V
 XMN2  x2   nd   VSS VSS sg13_lv_nmos w=2u l=4u ng=1
 
+* CLASS-AB BOOST
+* Copies of the two fold currents are compared at kd and ku in a 3:1 ratio, so
+* a boost mirror turns on only once one fold current exceeds three times the
+* other. The loop holds I_a and I_b equal at rest, so the standing current at
+* OUT stays that of the base mirrors at every load and corner.
+XMLA  na   fa   VDD VDD sg13_lv_pmos w=2u l=2u ng=1  ; half of I_a into the NMOS copy
+XMNA  na   na   VSS VSS sg13_lv_nmos w=1u l=2u ng=1
+XMKDB kd   fb   VDD VDD sg13_lv_pmos w=2u l=2u ng=1  ; half of I_b
+XMKDA kd   na   VSS VSS sg13_lv_nmos w=3u l=2u ng=3  ; against 1.5 I_a
+XMKDD kd   kd   VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1
+XMPDB kc   kd   VSS VSS sg13_lv_nmos w=5u l=1u ng=5  ; pull-down boost, x10, 1 um long to keep its off-state leakage at fast small
+XMPDC OUT  vlimn kc VSS sg13_lv_nmos w=3u l=1u ng=1  ; caps it near the limiter current, wider for the drop across XMPDB
+XMKUA ku   na   VSS VSS sg13_lv_nmos w=1u l=2u ng=1  ; half of I_a
+XMKUB ku   fb   VDD VDD sg13_lv_pmos w=6u l=2u ng=3  ; against 1.5 I_b
+XMKUD ku   ku   VDD VDD sg13_lv_pmos w=1u l=1u ng=1
+XMPUB kp   ku   VDD VDD sg13_lv_pmos w=10u l=1u ng=5  ; pull-up boost, x10, 1 um long like XMPDB
+XMPUC OUT  vlimp kp VDD sg13_lv_pmos w=6u l=1u ng=3  ; caps it near the limiter current, wider for the drop across XMPUB
+
+* BOOST LIMITER
+* A replica of the pass array at 1/128 sets the boost ceiling, less 1 uA and
+* at most 5 uA, so the expansion stays small below about 0.5 mA, where the
+* pass device's pole is low, and reaches 5 uA from about 0.8 mA.
+XMLC  rs   vbp  VDD VDD sg13_lv_pmos w=12u l=8u ng=12  ; 6 uA ceiling
+XMRP  vlimn OUT rs  VDD sg13_lv_pmos w=10u l=0.13u ng=2  ; two fingers of the pass unit
+XMLS  vlimn IB  VSS VSS sg13_lv_nmos w=1u l=1u ng=1  ; takes the first 1 uA
+XMLD  vlimn vlimn VSS VSS sg13_lv_nmos w=2u l=1u ng=1
+XMLM  vlimp vlimn VSS VSS sg13_lv_nmos w=2u l=1u ng=1
+XMLP  vlimp vlimp VDD VDD sg13_lv_pmos w=4u l=1u ng=2
+
 * PULL-UP WHILE DISABLED
 XMEN  OUT  EN   VDD VDD sg13_lv_pmos w=1u l=0.3u ng=1  ; holds the pass device off, leaks pA when EN is high
 
@@ -53,5 +82,12 @@ XCSN  sn   VSS cparasitic c=3f
 XCBP  vbp  VSS cparasitic c=10f
 XCBN  vbnc VSS cparasitic c=5f
 XCBC  vbpc VSS cparasitic c=5f
+XCNA  na   VSS cparasitic c=2f
+XCKD  kd   VSS cparasitic c=2f
+XCKU  ku   VSS cparasitic c=2f
+XCKC  kc   VSS cparasitic c=2f
+XCKP  kp   VSS cparasitic c=2f
+XCLN  vlimn VSS cparasitic c=3f
+XCLP  vlimp VSS cparasitic c=3f
 
 .ends kalreg_ea

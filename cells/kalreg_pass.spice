@@ -1,5 +1,5 @@
 * kalreg_pass
-.subckt kalreg_pass VDD VSS PG VOUT IB_MIN
+.subckt kalreg_pass VDD VSS EN PG VOUT IB_MIN
 
 * PASS ARRAY
 * 16 units of 80 um at minimum length give 1.28 mm, so PG stays above 0.39 V
@@ -41,5 +41,14 @@ XMN8  VOUT IB_MIN VSS VSS sg13_lv_nmos w=2u l=1u ng=1
 XMN9  VOUT IB_MIN VSS VSS sg13_lv_nmos w=2u l=1u ng=1
 XMN10 VOUT IB_MIN VSS VSS sg13_lv_nmos w=2u l=1u ng=1
 XCIB IB_MIN VSS cparasitic c=20f
+
+* OUTPUT DISCHARGE
+* On while EN is low. The array leaks several uA at 105 C with PG at VDD, and
+* the minimum-current sink is off with the bias, so a disabled output would
+* otherwise drift up towards VDD.
+XMEI  en_n EN   VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1  ; inverter, drives one gate
+XMEJ  en_n EN   VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMDIS VOUT en_n VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2  ; about 300 ohm, holds 10 uA of leakage to 3 mV
+XCEN  en_n VSS cparasitic c=2f
 
 .ends kalreg_pass

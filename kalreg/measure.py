@@ -407,6 +407,39 @@ def droop(time, vout, iload):
     return figures
 
 
+def train(time, vout, iload, before=0.5e-6, least=12):
+    """Worst excursion (mV) below and above the DC level of the load that each edge of a step train leads to.
+
+    The light-load level is the mean of vout over before ahead of the first edge, and the heavy-load
+    level the mean over the last before of the run, which must end on a heavy plateau. Each window runs
+    from the start of one edge to the start of the next.
+    """
+    time = _check_time(time, [vout, iload])
+    vout = np.asarray(vout, dtype=float)
+    iload = np.asarray(iload, dtype=float)
+    marks = sorted([(float(t), True) for t in edges(time, iload, True)] + [(float(t), False) for t in edges(time, iload, False)])
+    if len(marks) < least:
+        raise MeasureError(f"{len(marks)} edges of iload, need at least {least}")
+    if not marks[0][1] or any(a[1] == b[1] for a, b in zip(marks, marks[1:])):
+        raise MeasureError("iload edges do not alternate from a first rise")
+    if marks[-1][1] is False:
+        raise MeasureError("the run does not end on a heavy-load plateau")
+    starts = [_edge_start(time, iload, middle, rising) for middle, rising in marks]
+    if starts[0] - before < time[0] or time[-1] - marks[-1][0] < 4 * before:
+        raise MeasureError("too little level before the first edge or after the last")
+    light = _mean(time, vout, starts[0] - before, starts[0])
+    heavy = _mean(time, vout, time[-1] - before, time[-1])
+    below, above = [], []
+    for index, (middle, rising) in enumerate(marks):
+        stop = starts[index + 1] if index + 1 < len(marks) else float(time[-1])
+        _, values = _clip(time, vout, starts[index], stop)
+        level = heavy if rising else light
+        below.append((level - values.min()) * 1e3)
+        above.append((values.max() - level) * 1e3)
+    return {"undershoot_mv": max(below), "overshoot_mv": max(above), "edges": len(marks),
+            "light_v": light, "heavy_v": heavy, "below_mv": below, "above_mv": above}
+
+
 # START-UP
 
 def settling(time, vout, trigger, band=0.02):
@@ -607,6 +640,13 @@ def _step(plots, options):
     return figures, []
 
 
+def _step_train(plots, options):
+    plot = plots[0]
+    found = train(plot.get("time"), plot.get("vout"), plot.get("iload"))
+    return [("train_undershoot_mv", found["undershoot_mv"]), ("train_overshoot_mv", found["overshoot_mv"]),
+            ("train_edges", found["edges"]), ("train_light_v", found["light_v"]), ("train_heavy_v", found["heavy_v"])], []
+
+
 def _startup(plots, options):
     figures = []
     for plot in plots:
@@ -675,6 +715,7 @@ COMMANDS = {
     "dc": (_dc, ["dc.raw"]),
     "loop": (_loop, ["loop.raw"]),
     "step": (_step, ["step.raw"]),
+    "step_train": (_step_train, ["step_train.raw"]),
     "startup": (_startup, ["startup_light.raw", "startup_heavy.raw"]),
     "ramp": (_ramp, ["ramp.raw"]),
     "bias": (_bias, ["bias_en.raw", "bias_ramp.raw", "bias_ramp10.raw"]),

@@ -117,6 +117,45 @@ def test_step_with_load_current_of_wrong_sign_fails(tmp_path):
     assert "falls before it rises" in failure(run(tmp_path, "step"))
 
 
+# STEP TRAIN
+
+def test_step_train_figures(tmp_path):
+    vectors, expected = synthetic.step_train()
+    rawfile.write_raw(tmp_path / "step_train.raw", vectors)
+    found = figures(run(tmp_path, "step_train"))
+    for name, value in expected.items():
+        assert found[name] == [pytest.approx(value, abs=0.01)]
+
+
+def test_step_train_worst_edge_in_both_orders():
+    for dips, peaks in ((((0, 40.0), (6, 130.0)), ((1, 20.0), (9, 60.0))), (((0, 130.0), (6, 40.0)), ((1, 60.0), (9, 20.0)))):
+        vectors, _ = synthetic.step_train(dips=dips, peaks=peaks)
+        found = measure.train(vectors["time"], vectors["vout"], vectors["iload"])
+        assert found["undershoot_mv"] == pytest.approx(130.0, abs=0.01)
+        assert found["overshoot_mv"] == pytest.approx(60.0, abs=0.01)
+
+
+def test_step_train_dip_counts_below_and_not_above():
+    vectors, _ = synthetic.step_train(dips=((2, 0.0),), peaks=((3, 0.0),))
+    vectors["vout"] = 1.8 - vectors["vout"]
+    found = measure.train(vectors["time"], vectors["vout"], vectors["iload"])
+    # mirrored about 0.9 V the light level sits below the heavy one, so every edge now moves 4 mV the other way
+    assert found["undershoot_mv"] == pytest.approx(4.0, abs=0.01)
+    assert found["overshoot_mv"] == pytest.approx(4.0, abs=0.01)
+
+
+def test_step_train_too_short_fails(tmp_path):
+    vectors, _ = synthetic.step_train(edges=7)
+    rawfile.write_raw(tmp_path / "step_train.raw", vectors)
+    assert "need at least 12" in failure(run(tmp_path, "step_train"))
+
+
+def test_step_train_ending_light_fails():
+    vectors, _ = synthetic.step_train(edges=12)
+    with pytest.raises(measure.MeasureError, match="heavy-load plateau"):
+        measure.train(vectors["time"], vectors["vout"], vectors["iload"])
+
+
 # WORST-CASE PICKS
 
 def test_worst_pick_in_both_orders():

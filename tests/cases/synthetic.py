@@ -85,6 +85,35 @@ def load_step(flip=False, repeat=False):
     return {"time": time, "vout": vout, "iload": iload}, expected
 
 
+def step_train(dips=((1, 120.0), (4, 90.0)), peaks=((2, 70.0), (5, 110.0)), edges=13):
+    """1 <-> 20 mA every 1 us from 3 us, ending on a 20 mA plateau, with dips and peaks of known size.
+
+    The DC level is 0.902 V at 1 mA and 0.898 V at 20 mA. A rising edge k in dips pulls vout that far
+    below 0.898 V for 50 ns, and a falling edge k in peaks lifts it that far above 0.902 V. Edges are
+    numbered from 0, so the rises are the even ones.
+    """
+    first, light, heavy = 3e-6, 0.902, 0.898
+    last = first + (edges - 1) * 1e-6
+    time = np.arange(0, last + 5e-6 + 0.5e-9, 1e-9)
+    knots, vout = [(0, 1e-3)], np.full_like(time, light)
+    for index in range(edges):
+        middle = first + index * 1e-6
+        low, high = (1e-3, 20e-3) if index % 2 == 0 else (20e-3, 1e-3)
+        knots += [(middle - 5e-9, low), (middle + 5e-9, high)]
+        after = time >= middle
+        vout[after] = heavy if index % 2 == 0 else light
+    knots.append((time[-1], knots[-1][1]))
+    for index, depth in dips:
+        middle = first + index * 1e-6
+        vout += np.interp(time, [middle, middle + 20e-9, middle + 70e-9, middle + 200e-9], [0, -depth, -depth, 0]) * 1e-3
+    for index, height in peaks:
+        middle = first + index * 1e-6
+        vout += np.interp(time, [middle, middle + 20e-9, middle + 70e-9, middle + 200e-9], [0, height, height, 0]) * 1e-3
+    expected = {"train_undershoot_mv": max(depth for _, depth in dips), "train_overshoot_mv": max(height for _, height in peaks),
+                "train_edges": edges, "train_light_v": light, "train_heavy_v": heavy}
+    return {"time": time, "vout": vout, "iload": _ramps(time, knots)}, expected
+
+
 # START-UP
 
 def start_up(order, trigger=2e-6, final=0.9, tau=1e-6, before=-3e-3):
