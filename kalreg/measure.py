@@ -256,15 +256,17 @@ def edges(time, signal, rising=True):
     return crossings(time, signal, (low + high) / 2, rising)
 
 
-def _edge_start(time, signal, middle, rising):
-    """The last sample before the edge whose midpoint lies at middle has moved 1% of the swing."""
+def _edge_start(time, signal, middle):
+    """The last flat sample before the edge whose midpoint lies at middle.
+
+    The edge is the run of moving samples that ends at the midpoint. A level that the load held
+    earlier (no load before a base current) must not count as this edge's start.
+    """
     low, high = float(np.min(signal)), float(np.max(signal))
-    if rising:
-        still = signal <= low + 0.01 * (high - low)
-    else:
-        still = signal >= high - 0.01 * (high - low)
-    found = np.flatnonzero(still[:np.searchsorted(time, middle)])
-    return float(time[found[-1]]) if len(found) else float(time[0])
+    stop = int(np.searchsorted(time, middle))
+    moving = np.abs(np.diff(signal[:stop + 1])) > 1e-4 * (high - low)
+    flat = np.flatnonzero(~moving[:stop])
+    return float(time[flat[-1] + 1]) if len(flat) else float(time[0])
 
 
 def first_above(time, signal, share=0.05):
@@ -375,14 +377,14 @@ def droop(time, vout, iload):
     fall = _first_edge(time, iload, False, "iload", after=rise)
     later = edges(time, iload, True)
     later = later[later > fall]
-    end = _edge_start(time, iload, later[0], True) if len(later) else float(time[-1])
+    end = _edge_start(time, iload, later[0]) if len(later) else float(time[-1])
 
     # Levels are taken before an edge starts to move, and windows end there, because the output
     # already moves during an edge. Recovery still counts from the midpoint.
     figures = {"undershoot_mv": 0.0, "overshoot_mv": 0.0, "bounce_mv": [], "recovery_us": [], "ripple_mv": []}
-    windows = (("undershoot_mv", time[0], rise, _edge_start(time, iload, fall, False)), ("overshoot_mv", rise, fall, end))
+    windows = (("undershoot_mv", time[0], rise, _edge_start(time, iload, fall)), ("overshoot_mv", rise, fall, end))
     for name, earliest, middle, stop in windows:
-        start = _edge_start(time, iload, middle, name == "undershoot_mv")
+        start = _edge_start(time, iload, middle)
         if start - before < earliest or stop <= middle:
             raise MeasureError(f"less than {before * 1e6:g} us of level before the edge of iload at {middle:.6g} s, or none after it")
         level = _mean(time, vout, start - before, start)
@@ -424,7 +426,7 @@ def train(time, vout, iload, before=0.5e-6, least=12):
         raise MeasureError("iload edges do not alternate from a first rise")
     if marks[-1][1] is False:
         raise MeasureError("the run does not end on a heavy-load plateau")
-    starts = [_edge_start(time, iload, middle, rising) for middle, rising in marks]
+    starts = [_edge_start(time, iload, middle) for middle, _ in marks]
     if starts[0] - before < time[0] or time[-1] - marks[-1][0] < 4 * before:
         raise MeasureError("too little level before the first edge or after the last")
     light = _mean(time, vout, starts[0] - before, starts[0])

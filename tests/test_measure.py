@@ -101,6 +101,13 @@ def test_second_step_ends_the_window():
     assert found["recovery_us"] == pytest.approx(expected["recovery_us"], abs=0.002)
 
 
+def test_step_level_is_taken_on_the_base_load():
+    vectors, expected = synthetic.load_step(unloaded=True)
+    found = measure.droop(vectors["time"], vectors["vout"], vectors["iload"])
+    assert found["undershoot_mv"] == pytest.approx(expected["undershoot_mv"], abs=0.01)
+    assert found["overshoot_mv"] == pytest.approx(expected["overshoot_mv"], abs=0.01)
+
+
 def test_flipped_step_differs():
     vectors, expected = synthetic.load_step(flip=True)
     found = measure.droop(vectors["time"], vectors["vout"], vectors["iload"])

@@ -48,7 +48,7 @@ def _ramps(time, knots):
     return np.interp(time, [t for t, _ in knots], [v for _, v in knots])
 
 
-def load_step(flip=False, repeat=False):
+def load_step(flip=False, repeat=False, unloaded=False):
     """1 to 20 mA at 5 us and back at 12 us (midpoints of 10 ns edges), with a dip, a bounce and late ripple.
 
     After the rise vout falls 80 mV below 0.900 V, rings 20 mV above its settled 0.895 V and
@@ -56,6 +56,8 @@ def load_step(flip=False, repeat=False):
     rings 12 mV below its settled 0.900 V and re-enters for good after 300 ns. The last 1.4 us before
     the fall and the last 1.6 us before 20 us carry a ripple of 1 mV peak to peak. flip mirrors vout
     about 0.9 V, and repeat adds a second rise at 20 us, which must end the window after the fall.
+    unloaded starts the run with no load and vout at 0.905 V until the 1 mA base load at 1 us, a level
+    that must not be taken for the one before the rise.
     """
     rise, fall, end = 5e-6, 12e-6, 20e-6
     iload_knots = [(0, 1e-3), (rise - 5e-9, 1e-3), (rise + 5e-9, 20e-3), (fall - 5e-9, 20e-3), (fall + 5e-9, 1e-3), (end, 1e-3)]
@@ -67,6 +69,9 @@ def load_step(flip=False, repeat=False):
         last = end + 10e-6
         iload_knots[-1:] = [(end - 5e-9, 1e-3), (end + 5e-9, 20e-3), (last, 20e-3)]
         vout_knots += [(end + 20e-9, 0.820), (end + 200e-9, 0.915), (end + 600e-9, 0.895), (last, 0.895)]
+    if unloaded:
+        iload_knots[:1] = [(0, 0.0), (1e-6 - 5e-9, 0.0), (1e-6 + 5e-9, 1e-3)]
+        vout_knots[:1] = [(0, 0.905), (1e-6, 0.905), (1.5e-6, 0.900)]
     time = np.arange(0, last + 0.5e-9, 1e-9)
     iload = _ramps(time, iload_knots)
     vout = _ramps(time, vout_knots)
