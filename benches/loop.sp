@@ -35,6 +35,9 @@ RLEAK load 0 1meg
 * OPERATING POINT
 * gmin and source stepping fail from a cold start on the bias loop and the
 * monitor's latch, and ngspice's transient fallback would then pick the state.
+* The 1 Tohm shunts give the rppd chains' inner nodes a path during gmin
+* stepping; they move VOUT by under 0.1 mV.
+.option rshunt=1e12
 .nodeset v(vout)=0.9 v(vfb)=0.75 v(pg)={vdd-0.35} v(pgc)={vdd-0.35}
 .nodeset v(xbias.nbias)=0.24 v(xbias.pbias)={vdd-0.49} v(xbias.pcascode)={vdd-0.63}
 .nodeset v(xmon.hold)=0 v(xmon.hold_n)={vdd} v(xmon.in_range)={vdd} v(xmon.mid)=0

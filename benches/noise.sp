@@ -19,6 +19,9 @@ RLEAK load 0 1meg
 * OPERATING POINT
 * gmin and source stepping fail from a cold start on the bias loop and the
 * monitor's latch, and ngspice's transient fallback would then pick the state.
+* The 1 Tohm shunts give the rppd chains' inner nodes a path during gmin
+* stepping; they move VOUT by under 0.1 mV.
+.option rshunt=1e12
 .nodeset v(vout)=0.9 v(xdut.vfb)=0.75 v(xdut.pg)={vdd-0.35}
 .nodeset v(xdut.xbias.nbias)=0.24 v(xdut.xbias.pbias)={vdd-0.49} v(xdut.xbias.pcascode)={vdd-0.63}
 .nodeset v(xdut.xmon.hold)=0 v(xdut.xmon.hold_n)={vdd} v(xdut.xmon.in_range)={vdd} v(xdut.xmon.mid)=0
