@@ -1,0 +1,35 @@
+* kalreg dc_points: output at 0.1, 2 and 20 mA from operating points
+.include cells/kalreg.spice
+.include benches/tile_load.spice
+
+* SUPPLY, REFERENCE, ENABLE
+VSUP vsup 0 {vdd}
+RSUP vsup vdd 0.2
+VREFS vrefs 0 0.75
+RREF vrefs vref 10k
+VENS ens 0 {vdd}
+REN ens en 1k
+
+XDUT vdd 0 vref en vout kalreg
+XTILE vout load 0 tile_load
+ILOAD load 0 dc 100u
+RLEAK load 0 1meg
+
+* OPERATING POINT
+.include benches/op_hints.spice
+
+.control
+set num_threads=1
+op
+let vout_v = v(vout)
+echo "vout_v = $&vout_v"
+alter iload dc = 2m
+op
+let vout_v = v(vout)
+echo "vout_v = $&vout_v"
+alter iload dc = 20m
+op
+let vout_v = v(vout)
+echo "vout_v = $&vout_v"
+.endc
+.end
