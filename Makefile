@@ -4,7 +4,7 @@ CORNERS := $(shell python3 -c "import tomllib; print(*(c['name'] for c in tomlli
 BENCHES := dc loop startup step
 SIM     := signoff sim $(CONFIG)
 
-.PHONY: typ corner test check layout pex mc model
+.PHONY: typ corner test check layout pex mc crossings model
 
 typ:
 	@for bench in $(BENCHES); do $(SIM) $$bench --corner typ --samples 0 || exit 1; done
@@ -21,5 +21,15 @@ check: test
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "== signoff run $$config"; signoff run $$config || status=1; done; exit $$status
 
-layout pex mc model:
+CROSSINGS := ff_low_hot,ss_bcs_low_hot,ff_wcs_high_cold,ss_wcs_high_cold
+JOBS      := 8
+
+mc:
+	python3 -m kalreg.mc --samples 200 --jobs $(JOBS)
+
+crossings:
+	signoff sim benches/crossings.toml dc loop step step_train startup ramp --corner $(CROSSINGS) \
+	  --samples 0 -j $(JOBS) --out build/crossings
+
+layout pex model:
 	@echo "make $@: not built yet; the part is listed in signoff/pending" >&2; exit 2
