@@ -34,9 +34,10 @@ CAC vin VFB 1
 VAC vin 0 dc 0 ac 1
 CHOLD VOUT 0 1
 
-* The operating point of the AC run failed at slow_cold without these, and
-* ngspice's transient fallback then left the amplifier off.
-.nodeset v(VOUT)=0.9 v(VFB)=0.75 v(PG)={vdd-0.4}
+* OPERATING POINT
+* The operating point failed at slow_cold without these, and ngspice's
+* transient fallback then left the amplifier off.
+.include benches/op_hints_open.spice
 
 .save v(PG) v(VFB) v(VOUT)
 .control

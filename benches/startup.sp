@@ -18,6 +18,16 @@ RL load 0 45
 
 .control
 set num_threads=1
+
+* DISABLED, NO LOAD
+* The operating point has EN low. Only the output discharge holds VOUT down
+* against the pass array's leakage here.
+alter RL 1e9
+op
+let vout = v(vout)
+write startup_off.raw vout
+alter RL 45
+
 save v(vout) v(en)
 tran 5n 16u
 let vout = v(vout)

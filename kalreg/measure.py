@@ -650,8 +650,11 @@ def _step_train(plots, options):
 
 
 def _startup(plots, options):
-    figures = []
-    for plot in plots:
+    *runs, disabled = plots
+    if disabled.points != 1 or "time" in disabled.vectors:
+        raise MeasureError("the last file must hold one operating point with EN low, not a run")
+    figures = [("vout_before_en_v", abs(float(disabled.get("vout")[0])))]
+    for plot in runs:
         time, vout = plot.get("time"), plot.get("vout")
         trigger = _first_edge(time, plot.get("en"), True, "en")
         final, settle, overshoot = settling(time, vout, trigger)
@@ -718,7 +721,7 @@ COMMANDS = {
     "loop": (_loop, ["loop.raw"]),
     "step": (_step, ["step.raw"]),
     "step_train": (_step_train, ["step_train.raw"]),
-    "startup": (_startup, ["startup_light.raw", "startup_heavy.raw"]),
+    "startup": (_startup, ["startup_light.raw", "startup_heavy.raw", "startup_off.raw"]),
     "ramp": (_ramp, ["ramp.raw"]),
     "bias": (_bias, ["bias_en.raw", "bias_ramp.raw", "bias_ramp10.raw"]),
     "psrr": (_psrr, ["psrr.raw"]),
