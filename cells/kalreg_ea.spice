@@ -21,10 +21,10 @@ XM1   fa   INP  sp  VSS sg13_lv_nmos w=20u l=2u ng=2  ; 40 um2 for offset, weak 
 XM2   fb   INN  sn  VSS sg13_lv_nmos w=20u l=2u ng=2
 
 * FOLD NODES
-* The bleed sources take 2.5 of the 3 uA, so only 0.5 uA per side reaches the
+* The bleed sources take 2.75 of the 3 uA, so only 0.25 uA per side reaches the
 * output mirrors. This keeps the output conductance, and the error near VDD, small.
-XMS1  fa   vbp  VDD VDD sg13_lv_pmos w=5u l=8u ng=5  ; bleed, 2.5 uA, long for matching
-XMS2  fb   vbp  VDD VDD sg13_lv_pmos w=5u l=8u ng=5
+XMS1  fa   vbp  VDD VDD sg13_lv_pmos w=5.5u l=8u ng=5  ; bleed, 2.75 uA, long for matching
+XMS2  fb   vbp  VDD VDD sg13_lv_pmos w=5.5u l=8u ng=5
 XMDA  fa   fa   VDD VDD sg13_lv_pmos w=4u l=2u ng=2  ; fold diode, short enough for a fold pole near 10 MHz
 XMDB  fb   fb   VDD VDD sg13_lv_pmos w=4u l=2u ng=2
 
