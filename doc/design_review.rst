@@ -105,3 +105,115 @@ nothing covers it yet, the column says so, and the item stands in
        threshold under ``signoff sim``, and ``signoff run`` skips it because
        no row uses it.
        The overshoot is 48.9 mV at fast, inside the limit by little.
+
+Review of the first whole regulator
+-----------------------------------
+
+The first whole regulator in transistors was read cell by cell and run
+outside CI: the step with PG and the aux's coupling nodes saved, a train of
+steps, and dc, loop, step, startup and ramp at four crossings of process,
+supply, temperature and passives. Cases D1 to D8 came from that reading.
+The changed plan was then read once more against the same failure kinds,
+which gave E1 to E4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Load release from 20 to 1 mA overshoots by 157 to 175 mV, because
+       the aux's push side peaks 17 to 20 ns after the edge.
+     - serious
+     - The aux drives PG directly from class-B mirrors (see D2), so the
+       push side turns the pass device off within the edge.
+     - Row ``overshoot`` at every corner; ``make crossings``.
+   * - D2
+     - A train of 1 to 20 mA steps every 1 us walks VOUT down to 0.67 V at
+       slow. The aux reached PG through 3 pF couplings that gave their
+       charge back, and the amplifier moved PG at about 60 mV/us.
+     - serious
+     - The aux drives PG directly and keeps its charge. The amplifier has
+       an error-driven class-AB boost of up to 5 uA at PG.
+     - step_train bench with the project rows ``step_train_undershoot``
+       and ``step_train_overshoot``; project row ``step_recovery``.
+   * - D3
+     - With EN low the pass array's leakage lifts the disabled output to
+       67 mV at fast into 9 kohm, and further with no load.
+     - moderate
+     - An output discharge device in kalreg_pass, on while EN is low.
+     - Project row ``startup_before_en``, which also holds the startup
+       bench's operating point with EN low and no load.
+   * - D4
+     - The supply monitor sat inside kalreg_core, which the drawn core must
+       not hold.
+     - moderate
+     - kalreg_supply_monitor is a leaf at the top level. kalreg_core holds
+       kalreg_ea, kalreg_miller and kalreg_aux only.
+     - LVS of the drawn core in ``signoff/kalreg_core.toml``.
+   * - D5
+     - core_gain and aux_ramp biased their blocks from ideal sources.
+     - moderate
+     - Both benches instantiate kalreg_bias.
+     - The benches themselves.
+   * - D6
+     - loop, psrr and noise reached their operating point only through
+       ngspice's transient fallback. At slow_cold and 2 mA that state was
+       a different one (VOUT 0.896 V against 0.901 V).
+     - moderate
+     - Node sets for the bias loop, the monitor and the amplifier, and
+       1 Tohm shunts so that gmin stepping converges
+       (``benches/op_hints.spice``).
+     - The run logs of loop, psrr and noise hold no transient operating
+       point at any corner.
+   * - D7
+     - The README called the amplifier a folded cascode.
+     - minor
+     - It is named as what it is: an NMOS pair folded into PMOS mirrors
+       with a cascoded output.
+     - README.
+   * - D8
+     - PSRR at 1 MHz and 20 mA is under 1 dB against the 20 dB stretch row.
+     - minor (stretch)
+     - None yet. The supply-rejection path is later work.
+     - Stretch row ``psrr``, printed as a miss.
+   * - E1
+     - The undershoot floor is a charge balance at PG,
+       (C_PG + Cc) dV_PG / (Cc + G). At a slope gain G of 20 pF it is
+       130 mV at slow before any delay.
+     - serious
+     - G of at least 40 pF on both aux halves at slow, with the pair's
+       poles near 1 GHz.
+     - Rows ``undershoot`` and ``overshoot``; the aux_block bench prints G
+       and tau for each half.
+   * - E2
+     - With direct drive, a dead zone that opens under mismatch becomes a
+       DC current into PG, and a class-B half that idles at 50 nA at
+       minimum length loads PG with 60 to 120 nS.
+     - serious
+     - Each dead zone holds 5 sigma of its own mismatch. At rest each
+       half adds at most 3 nS at PG at fast.
+     - Project row ``core_gain`` at 0.1, 2 and 20 mA; the aux's idle
+       current over mismatch samples (project row and ``make mc``).
+   * - E3
+     - A load-adaptive amplifier bias that gives 5 uA after a release
+       stands at 95 uA at 20 mA, and the gain at PG falls to 20 to 28 dB.
+     - serious
+     - No adaptive bias. The boost compares the two fold currents in a 3:1
+       ratio, so it is off at rest and the standing current at PG stays
+       that of the base mirrors.
+     - Row ``load_regulation``; project rows ``core_gain`` and
+       ``step_recovery``.
+   * - E4
+     - The class-AB expansion at light load pushes the loop's crossing
+       above the pass device's pole (1.3 MHz at 0.1 mA, fast).
+     - serious
+     - A replica of the pass array at 1/128 limits the boost, less 1 uA,
+       so it is near zero at 0.1 mA and reaches 5 uA from about 0.8 mA.
+     - step_light bench (0.1 to 2 mA) with the project row
+       ``step_light_bounce``; rows ``ramp_overshoot`` and
+       ``startup_overshoot``.

@@ -80,6 +80,23 @@ Core
   gain multiplies the 1 nA that PG feeds into its gate. The bench holds
   VOUT in AC with 1 F and reads 62 dB.
 
+- The first class-AB boost took its thresholds from fixed currents, an NMOS
+  of 4 um from IB for one half and a PMOS of 16 um from vbp for the other.
+  They differed by two times, and at fast the pull-down half sank 0.18 uA
+  at rest. The boost now compares the two fold currents in a 3:1 ratio, so
+  its threshold follows the fold current at every corner.
+- Boost output mirrors of 0.5 um length leaked up to 0.16 uA at fast with
+  their gates at VSS. The limiter's cascode modulated that leakage with
+  PG, which showed as a negative conductance at PG. The mirrors are now
+  1 um long, and the leakage is below 0.1 uA.
+- The boost's cap devices, sized like the limiter's diode, passed only 3.2
+  of the 5 uA ceiling, because the boost mirror's drop degenerates them.
+  They are 1.5 times wider.
+- The amplifier's gain at PG was 42 dB at 0.1 mA at fast, where PG sits at
+  VDD - 0.18 V and the pull-up's cascode has dropped out. A longer mirror
+  made it worse (38 dB). A bleed of 2.75 uA, which leaves 0.25 uA in each
+  fold diode and halves the output current, gives 60 dB there.
+
 Whole regulator
 ---------------
 
@@ -104,6 +121,24 @@ Whole regulator
   The aux sizing of the current core gives 130 mV and 158 mV at typ, and
   the step still misses at slow, slow_cold and fast.
 
+- The kit allows at most 5625 um2 for one MIM (MIM.g), so the 10 pF Cc of
+  one 81.65 um square could not be drawn. It is now two plates of
+  57.735 um.
+- loop, psrr and noise found their operating point only through ngspice's
+  transient fallback, and at slow_cold and 2 mA the loop bench linearised
+  at VOUT = 0.896 V, a different state from the regulating one at
+  0.901 V. gmin stepping stopped on singular matrices at the inner nodes
+  of rppd chains in the monitor and the bias. Node sets for the bias loop,
+  the monitor and the amplifier, and 1 Tohm shunts to ground, bring every
+  corner to the regulating point without the fallback.
+- A node set on a node that a deck does not have stops ngspice with a
+  syntax error, so the loop bench sets its split gate node apart from the
+  shared hints.
+- The core_gain bench still finds its operating point only through the
+  fallback at 0.1 mA at slow_cold and fast_cold, where the fallback's
+  1 F and 1 GH elements keep the loop from settling and leave PG at 0 V.
+  With node sets taken from the loop bench's solution it converges.
+
 Measurement code
 ----------------
 
@@ -122,6 +157,14 @@ Measurement code
 - Importing numpy took 0.87 s of CPU against 0.19 s with
   ``OPENBLAS_NUM_THREADS=1``, because it starts a thread on every core. The
   tests' subprocesses set it.
+
+- The step measure took the level before an edge where the load current
+  last sat within 1% of its lowest value. With a base load applied after
+  start-up, that was the unloaded stretch before the base load. The edge
+  now starts at the last flat sample before its midpoint.
+- A figure that a deck echoes is not read when the bench also has a post
+  script, so the startup bench writes its EN-low operating point to a raw
+  file for the post script.
 
 Benches
 -------
