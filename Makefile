@@ -21,5 +21,9 @@ check: test
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "== signoff run $$config"; signoff run $$config || status=1; done; exit $$status
 
-layout pex mc model:
+layout:
+	@if [ -z "$(PDK_ROOT)" ]; then echo "make layout: PDK_ROOT is not set" >&2; exit 2; fi
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/kalreg_core.py
+
+pex mc model:
 	@echo "make $@: not built yet; the part is listed in signoff/pending" >&2; exit 2
