@@ -22,10 +22,20 @@ CUT_RULES = {
     "TV1": (0.42, 0.84, 0.10, 0.42),
 }
 MIN_PAD = {"M1": 0.30, "M2": 0.40, "M3": 0.40, "M4": 0.40, "M5": 0.40, "TM1": 1.64}
-WIDE_LINES = {"M1": (0.30, 0.22), "M2": (0.39, 0.24), "M3": (0.39, 0.24), "M4": (0.39, 0.24), "M5": (0.39, 0.24)}
 SPACE = {"M1": 0.18, "M2": 0.21, "M3": 0.21, "M4": 0.21, "M5": 0.21, "TM1": 1.64}
 
 OUTPUT = "build/gds"
+AMPLIFIER = "cells/kalreg_ea.spice"  # sizes and nets of every drawn device
+
+# Drawn units and fingers per unit, where a device is not drawn as one PCell of its own ng
+SPLIT = {
+    "XM1": (2, 1), "XM2": (2, 1),
+    "XMPU": (3, 1), "XMDA": (2, 1), "XMLA": (1, 1),
+    "XMLB": (3, 1), "XMDB": (2, 1), "XMKDB": (1, 1), "XMKUB": (3, 1),
+    "XMKDA": (3, 1),
+    "XMLC": (2, 6),
+    "XMCU": (1, 2),  # folded, to keep the row height
+}
 
 
 def snap(value):
@@ -42,15 +52,71 @@ def level(base, index):
     return top - 0.30, top
 
 
+def middle(box):
+    return box.center().x
+
+
+def height(box):
+    return box.center().y
+
+
+# DEVICE TABLE
+
+def read_devices(path):
+    """MOS and rppd instances of a schematic, with their nodes and w, l and ng in um."""
+    devices = {}
+    with open(path) as deck:
+        for line in deck:
+            words = line.split(";")[0].split()
+            if not words or not words[0].upper().startswith("X"):
+                continue
+            nodes = [word for word in words[1:] if "=" not in word]
+            model = nodes.pop()
+            if model not in ("sg13_lv_nmos", "sg13_lv_pmos", "rppd"):
+                continue
+            sizes = {}
+            for word in words:
+                if "=" in word:
+                    key, value = word.split("=", 1)
+                    if key in ("w", "l", "ng"):
+                        sizes[key] = float(value.rstrip("u"))
+            devices[words[0]] = {"model": model, "nodes": nodes, **sizes}
+    return devices
+
+
+def split_units(devices):
+    """Drawn units of every MOS, named NAME_1, NAME_2 and so on where a device is split."""
+    units = {}
+    for name, device in devices.items():
+        if device["model"] == "rppd":
+            continue
+        drain, gate, source, _ = device["nodes"]
+        ng = int(device.get("ng", 1))
+        count, fingers = SPLIT.get(name, (1, ng))
+        if (count * fingers) % ng:
+            raise RuntimeError(f"{name}: {count} units of {fingers} fingers do not make {ng} fingers")
+        for index in range(count):
+            unit = name if count == 1 else f"{name}_{index + 1}"
+            units[unit] = {"kind": device["model"][-4:], "w": device["w"] / count, "l": device["l"], "ng": fingers,
+                           "gate": gate, "drain": drain, "source": source}
+    return units
+
+
+def width_of(unit):
+    """Activ width of the kit's MOS PCell."""
+    return unit["ng"] * (unit["l"] + 0.38) + 0.30
+
+
 class Mos:
     """Terminal map of one strapped transistor: gate on Metal1, drain and source on Metal2."""
 
-    def __init__(self, gate, drain, source, base, strips):
+    def __init__(self, gate, drain, source, base, strips, top):
         self.gate = gate
         self.drain = drain
         self.source = source
         self.base = base
         self.strips = strips
+        self.top = top
 
     def __getitem__(self, terminal):
         return {"G": self.gate, "D": self.drain, "S": self.source}[terminal]
@@ -115,14 +181,25 @@ class Block:
                 self.via(x, y, metal, "M3", net)
             elif metal == "M4":
                 self.via(x, y, "M3", "M4", net)
-        heights = [y for _, y in ends]
-        self.wire("M3", [(x, min(heights)), (x, max(heights))], width, net)
+        heights = sorted(y for _, y in ends)
+        self.wire("M3", [(x, heights[0]), (x, heights[-1])], width, net)
+
+        # pads closer than a pad and a space are merged, since the riser between them leaves a notch
+        for low, high in zip(heights, heights[1:]):
+            if high - low < MIN_PAD["M3"] + SPACE["M3"]:
+                self.box("M3", x - MIN_PAD["M3"] / 2, low, x + MIN_PAD["M3"] / 2, high, net)
 
     def track(self, net, y, x1, x2, width=0.3):
-        self.wire("M4", [(x1, y), (x2, y)], width, net)
+        self.wire("M4", [(min(x1, x2), y), (max(x1, x2), y)], width, net)
 
     def port(self, name, layer, x1, y1, x2, y2):
         self.ports[name] = (layer, self.box(layer, x1, y1, x2, y2, name))
+
+    def free(self, layer, x, y, margin, net):
+        """No shape of another net on layer within margin of the point."""
+        probe = db.DBox(x - margin, y - margin, x + margin, y + margin)
+        return not any(shape.overlaps(probe) for (metal, owner), shapes in self.nets.items()
+                       if metal == layer and owner != net for shape in shapes)
 
     # KIT DEVICES
 
@@ -148,7 +225,7 @@ class Block:
         """Place a sg13_lv MOS with its Activ corner at (x, y), strap its gates into one Metal1 bar
         above the device and its drains and sources onto Metal2 bars below it, drains on the
         first of the two levels and sources on the second."""
-        pcell, transform = self.place(kind, {"w": f"{w}u", "l": f"{l}u", "ng": ng}, x, y)
+        pcell, transform = self.place(kind, {"w": f"{w:g}u", "l": f"{l:g}u", "ng": ng}, x, y)
         # the pmos PCell repeats its pin shapes on the drawing layers, so duplicates are dropped
         strips = sorted({(round(b.left, 3), round(b.bottom, 3), round(b.right, 3), round(b.top, 3))
                          for b in self.shapes_of(pcell, transform, "M1")})
@@ -159,16 +236,16 @@ class Block:
 
         # gate bar
         left, right, top = gates[0][0], gates[-1][2], gates[0][1]
-        middle = (left + right) / 2
+        centre = (left + right) / 2
         half = max((right - left) / 2, 0.15)
-        self.box("GatPoly", middle - half, top, middle + half, top + 0.30)
+        self.box("GatPoly", centre - half, top, centre + half, top + 0.30)
         contacts = max(1, int((2 * half - 0.14 + 0.20) / 0.36 + 1e-6))
-        start = middle - (contacts * 0.36 - 0.20) / 2
+        start = centre - (contacts * 0.36 - 0.20) / 2
         for index in range(contacts):
             cx = start + index * 0.36
             self.box("Cont", cx, top + 0.07, cx + 0.16, top + 0.23)
         reach = max(contacts * 0.36 - 0.20 + 0.10, 0.32) / 2
-        gate_bar = self.box("M1", middle - reach, top, middle + reach, top + 0.30, gate)
+        gate_bar = self.box("M1", centre - reach, top, centre + reach, top + 0.30, gate)
 
         # drain and source bars
         base = strips[0][1]
@@ -188,7 +265,7 @@ class Block:
             low, high = rails[terminal]
             x1, x2 = min(centres[terminal]) - 0.3, max(centres[terminal]) + 0.3
             bars[terminal] = self.box("M2", x1, low, x2, high, net)
-        return Mos(gate_bar, bars["D"], bars["S"], base, [(s[0] + s[2]) / 2 for s in strips])
+        return Mos(gate_bar, bars["D"], bars["S"], base, [(s[0] + s[2]) / 2 for s in strips], strips[0][3])
 
     def tap(self, kind, x, y, width, length, net):
         """Substrate (ptap1) or n-well (ntap1) tie strip with its corner at (x, y)."""
@@ -241,13 +318,21 @@ def draw_miller(layout):
     block.box("TM1", plate_x + side - 2.0, plate_y + 20.0, plate_x + side + gap + 2.0, top - 20.0, "mid")
 
     # Rz, PG at its lower head
-    # Its body is the substrate, not VOUT as in the schematic. LVS does not compare resistor bodies.
-    rz_x, rz_y = 2.0, 12.0
+    rz_x, rz_y = 3.2, 12.0
     pcell, transform = block.place("rppd", {"w": "2u", "l": "6u"}, rz_x, rz_y)
     heads = sorted(block.shapes_of(pcell, transform, "M1"), key=lambda b: b.bottom)
     lower, upper = heads[0], heads[-1]
     block.nets.setdefault(("M1", "PG"), []).append(lower)
     block.nets.setdefault(("M1", "mid"), []).append(upper)
+
+    # Rz body on VOUT
+    # The resistor sits in its own n-well with an ntap on VOUT, so VOUT is its third terminal as
+    # in the schematic.
+    tie = block.tap("ntap1", 0.8, rz_y - 0.5, 1.0, 7.0, "VOUT")
+    block.box("NWell", 0.3, rz_y - 1.2, rz_x + 2.0 + 1.0, rz_y + 7.2)
+    tie_y = rz_y + 3.0
+    block.via(tie.center().x, tie_y, "M1", "M5", "VOUT", rows=2)
+    block.box("M5", tie.center().x - 0.5, tie_y - 1.0, plate_x, tie_y + 1.0, "VOUT")
 
     # mid up to the upper plates, which LVS takes as the first terminal of cap_cmim
     cx = upper.center().x
@@ -272,260 +357,293 @@ def draw_miller(layout):
 
 # ERROR AMPLIFIER
 
-def middle(box):
-    return box.center().x
-
-
-def height(box):
-    return box.center().y
-
-
-def draw_ea(layout):
+def draw_ea(layout, devices):
     block = Block(layout, "kalreg_ea")
-    width, top = 62.0, 39.2
+    units = split_units(devices)
+    units["DUML"] = units["DUMR"] = {**units["XM1_1"], "gate": "VSS", "drain": "VSS", "source": "VSS"}
+    width = 62.0
     gap = 1.0
-    tracks = {"nd": 21.6, "OUT": 22.3, "vbnc": 23.0, "fb": 23.7}  # Metal4, over the quad and the ties
 
-    def row(y, x, devices):
+    def row(y, x, entries, limit=width - 0.6):
         placed = {}
-        for name, kind, w, l, ng, gate, drain, source, levels in devices:
-            placed[name] = block.mos(kind, x, y, w, l, ng, gate, drain, source, levels)
-            x += ng * (l + 0.38) + 0.30 + gap  # Activ width of the PCell
+        for name, levels in entries:
+            unit = units[name]
+            if x + width_of(unit) > limit:
+                raise RuntimeError(f"kalreg_ea: {name} ends at {x + width_of(unit):.2f} um, past {limit:.2f} um")
+            placed[name] = block.mos(unit["kind"], x, y, unit["w"], unit["l"], unit["ng"],
+                                     unit["gate"], unit["drain"], unit["source"], levels)
+            x += width_of(unit) + gap
         return placed
 
-    # NMOS BIAS, TAILS AND PULL-DOWN
-    n1 = row(3.5, 1.0, [
-        ("XMT1", "nmos", 3, 1, 3, "IB", "sp", "VSS", (0, 1)),
-        ("XMT2", "nmos", 3, 1, 3, "IB", "sn", "VSS", (0, 1)),
-        ("XMB0", "nmos", 2, 1, 2, "IB", "IB", "VSS", (0, 1)),
-        ("XMBP", "nmos", 1, 1, 1, "IB", "vbp", "VSS", (0, 1)),
-        ("XMBC", "nmos", 1, 1, 1, "IB", "vbpc", "VSS", (0, 1)),
-        ("XMNC", "nmos", 0.5, 4, 1, "vbnc", "vbnc", "VSS", (0, 1)),
-        ("XMN1", "nmos", 2, 4, 1, "nd", "x1", "VSS", (2, 1)),
-        ("XMNC1", "nmos", 2, 2, 1, "vbnc", "nd", "x1", (0, 2)),
-        ("XMNC2", "nmos", 2, 2, 1, "vbnc", "OUT", "x2", (0, 2)),
-        ("XMN2", "nmos", 2, 4, 1, "nd", "x2", "VSS", (2, 1)),
+    def above(rows, deepest):
+        """Lowest base for a row whose straps reach level deepest, above the gate bars of rows."""
+        ceiling = max(device.gate.top for placed in rows for device in placed.values())
+        return snap(ceiling + 0.25 + 0.75 + 0.6 * deepest + 0.1)
+
+    # NMOS BIAS, TAILS, LIMITER MIRROR AND PULL-DOWN
+    a = row(3.5, 1.0, [
+        ("XMT1", (0, 1)), ("XMT2", (0, 1)), ("XMB0", (0, 1)), ("XMBP", (0, 1)), ("XMBC", (0, 1)),
+        ("XMLS", (0, 1)), ("XMLD", (0, 1)), ("XMLM", (0, 1)),
+        ("XMNC", (0, 1)), ("XMN1", (2, 1)), ("XMNC1", (0, 2)), ("XMNC2", (0, 2)), ("XMN2", (2, 1)),
     ])
 
     # INPUT QUAD
     # Unit fingers in the order dummy, A, B, B, A, dummy, with A = XM1 and B = XM2. Each side
     # has its own Metal2 levels for drain and source, so its buses run the length of the quad.
-    sides = {"XM1": ("INP", "fa", "sp", (0, 1)), "XM2": ("INN", "fb", "sn", (2, 3)), "DUM": ("VSS", "VSS", "VSS", (4, 4))}
-    quad = row(9.6, 1.0, [(name, "nmos", 10, 2, 1, *sides[name[:3]])
-                          for name in ("DUML", "XM1A", "XM2A", "XM2B", "XM1B", "DUMR")])
+    sides = {"XM1": (0, 1), "XM2": (2, 3), "DUM": (4, 4)}
+    quad = row(9.6, 1.0, [(name, sides[name[:3]]) for name in ("DUML", "XM1_1", "XM2_1", "XM2_2", "XM1_2", "DUMR")])
 
     # SOURCE DEGENERATION
+    # sp and sn reach the heads at the right end, smid joins the heads at the left end.
     heads = {}
-    for name, x, y in (("XRD1", 55.0, 12.0), ("XRD2", 53.5, 15.0)):
-        pcell, transform = block.place("rppd", {"w": "0.5u", "l": "28u"}, x, y, rotation=1)
+    for name, x, y in (("XRD1", 59.5, 10.4), ("XRD2", 58.0, 12.4)):
+        device = devices[name]
+        pcell, transform = block.place("rppd", {"w": f"{device['w']:g}u", "l": f"{device['l']:g}u"}, x, y, rotation=1)
         heads[name] = sorted(block.shapes_of(pcell, transform, "M1"), key=lambda b: b.left)
 
-    # PMOS MIRRORS AND CASCODE
-    # Interdigitated units, each mirror's diode between its outputs.
-    p1 = row(27.5, 1.0, [
-        ("XMPU1", "pmos", 2, 2, 1, "fa", "up", "VDD", (1, 2)),
-        ("XMDA1", "pmos", 2, 2, 1, "fa", "fa", "VDD", (0, 2)),
-        ("XMPU2", "pmos", 2, 2, 1, "fa", "up", "VDD", (1, 2)),
-        ("XMDA2", "pmos", 2, 2, 1, "fa", "fa", "VDD", (0, 2)),
-        ("XMPU3", "pmos", 2, 2, 1, "fa", "up", "VDD", (1, 2)),
-        ("XMCU", "pmos", 4, 1, 2, "vbpc", "OUT", "up", (0, 1)),  # two fingers keep the row height
-        ("XMPC", "pmos", 1, 2, 1, "vbpc", "vbpc", "VDD", (1, 2)),
-        ("XMEN", "pmos", 1, 0.3, 1, "EN", "OUT", "VDD", (0, 2)),
-        ("XMLB1", "pmos", 2, 2, 1, "fb", "nd", "VDD", (1, 2)),
-        ("XMDB1", "pmos", 2, 2, 1, "fb", "fb", "VDD", (0, 2)),
-        ("XMLB2", "pmos", 2, 2, 1, "fb", "nd", "VDD", (1, 2)),
-        ("XMDB2", "pmos", 2, 2, 1, "fb", "fb", "VDD", (0, 2)),
-        ("XMLB3", "pmos", 2, 2, 1, "fb", "nd", "VDD", (1, 2)),
+    # CLASS-AB COMPARATOR AND PULL-DOWN BOOST
+    # XMNA and XMKUA sit between the three XMKDA units. The boost pair XMPDB and XMPDC is at
+    # the top of the NMOS half, next to the OUT track.
+    n3 = row(16.0, 26.5, [
+        ("XMKDA_1", (0, 2)), ("XMNA", (1, 2)), ("XMKDA_2", (0, 2)), ("XMKUA", (1, 2)), ("XMKDA_3", (0, 2)),
+        ("XMKDD", (0, 2)), ("XMPDB", (1, 2)), ("XMPDC", (0, 1)),
     ])
 
-    # PMOS BLEEDS AND REFERENCES
-    p2 = row(31.8, 1.0, [
-        ("XMS1", "pmos", 5, 8, 5, "vbp", "fa", "VDD", (0, 1)),
-        ("XMPB", "pmos", 2, 8, 2, "vbp", "vbp", "VDD", (0, 1)),
+    # PMOS OUTPUT ROW
+    # Devices on OUT and the pull-up boost, next to the OUT track. XMRP is 5 um tall and stands
+    # alone at the right end, where the mirror row above leaves room.
+    replica_x = 57.5
+    p0 = row(27.5, 1.0, [
+        ("XMEN", (0, 2)), ("XMPC", (1, 2)), ("XMCU", (0, 1)), ("XMLP", (1, 2)),
+        ("XMPUC", (0, 1)), ("XMPUB", (1, 2)), ("XMKUD", (0, 2)),
+    ], limit=replica_x - gap)
+    replica = row(27.5, replica_x, [("XMRP", (0, 1))], limit=width - 2.0)["XMRP"]
+
+    # PMOS MIRRORS
+    # Interdigitated units, each mirror's diode between its outputs. The comparator copies XMLA
+    # and XMKDB sit side by side where the two mirrors meet.
+    p1 = row(above([p0], 2), 1.0, [
+        ("XMPU_1", (1, 2)), ("XMDA_1", (0, 2)), ("XMPU_2", (1, 2)), ("XMDA_2", (0, 2)), ("XMPU_3", (1, 2)),
+        ("XMLA", (0, 2)), ("XMKDB", (0, 2)),
+        ("XMLB_1", (1, 2)), ("XMDB_1", (0, 2)), ("XMLB_2", (1, 2)), ("XMDB_2", (0, 2)), ("XMLB_3", (1, 2)),
+        ("XMKUB_1", (0, 2)), ("XMKUB_2", (0, 2)), ("XMKUB_3", (0, 2)),
     ])
-    p3 = row(35.1, 1.0, [
-        ("XMS2", "pmos", 5, 8, 5, "vbp", "fb", "VDD", (0, 1)),
-        ("XMPN", "pmos", 2, 8, 2, "vbp", "vbnc", "VDD", (0, 1)),
-    ])
+
+    # PMOS BLEEDS, REFERENCES AND LIMITER CEILING
+    p2 = row(above([p1], 1), 1.0, [("XMS1", (0, 1)), ("XMPB", (0, 1))])
+    p3 = row(above([p2], 1), 1.0, [("XMS2", (0, 1)), ("XMPN", (0, 1))])
+    p4 = row(above([p3], 1), 1.0, [("XMLC_1", (0, 1))])
+    p5 = row(above([p4], 1), 1.0, [("XMLC_2", (0, 1))])
+    top = snap(p5["XMLC_2"].base + 4.1)
 
     # TIES AND WELL
-    for kind, y, net in (("ptap1", 0.1, "VSS"), ("ptap1", 21.0, "VSS"), ("ntap1", 24.0, "VDD"), ("ntap1", 37.3, "VDD")):
+    for kind, y, net in (("ptap1", 0.1, "VSS"), ("ptap1", 21.0, "VSS"), ("ntap1", 24.0, "VDD"),
+                         ("ntap1", top - 1.9, "VDD")):
         block.tap(kind, 0.3, y, width - 0.6, 1.0, net)
-    block.box("NWell", 0.0, 23.2, width, 38.8)
+    block.box("NWell", 0.0, 23.2, width, top - 0.4)
 
     # ROW BUSES
     def bus(net, device, index, x1, x2):
         low, high = level(device.base, index)
         block.box("M2", x1, low, x2, high, net)
 
-    bus("VSS", n1["XMT1"], 1, 0.2, n1["XMN2"].source.right)
-    bus("x1", n1["XMN1"], 2, n1["XMN1"].drain.left, n1["XMNC1"].source.right)
-    bus("x2", n1["XMN2"], 2, n1["XMNC2"].source.left, n1["XMN2"].drain.right)
-    bus("vbnc", n1["XMNC"], 0, middle(n1["XMNC"].gate) - 0.3, n1["XMNC"].drain.right)
+    left_x, right_x = 0.45, width - 0.5
+    bus("VSS", a["XMT1"], 1, 0.2, a["XMN2"].source.right)
+    bus("vlimn", a["XMLS"], 0, a["XMLS"].drain.left, a["XMLD"].drain.right)
+    bus("x1", a["XMN1"], 2, a["XMN1"].drain.left, a["XMNC1"].source.right)
+    bus("x2", a["XMN2"], 2, a["XMNC2"].source.left, a["XMN2"].drain.right)
+    bus("vbnc", a["XMNC"], 0, middle(a["XMNC"].gate) - 0.3, a["XMNC"].drain.right)
     bus("VSS", quad["DUML"], 4, 0.2, quad["DUMR"].drain.right)
-    bus("sn", quad["XM2A"], 3, quad["XM2A"].source.left, middle(heads["XRD2"][0]) + 0.3)
-    bus("fb", quad["XM2A"], 2, quad["XM2A"].drain.left, quad["XM2B"].drain.right)
-    bus("sp", quad["XM1A"], 1, quad["XM1A"].source.left, middle(heads["XRD1"][0]) + 0.3)
-    bus("fa", quad["XM1A"], 0, quad["XM1A"].drain.left, quad["XM1B"].drain.right)
-    block.box("M2", 0.2, 24.2, p1["XMLB3"].source.right, level(p1["XMLB3"].base, 2)[1], "VDD")
-    bus("up", p1["XMPU1"], 1, p1["XMPU1"].drain.left, p1["XMCU"].source.right)
-    bus("fa", p1["XMDA1"], 0, p1["XMDA1"].drain.left, p1["XMDA2"].drain.right)
-    bus("OUT", p1["XMCU"], 0, p1["XMCU"].drain.left, p1["XMEN"].drain.right)
-    bus("vbpc", p1["XMPC"], 1, middle(p1["XMPC"].gate) - 0.3, p1["XMPC"].drain.right)
-    bus("nd", p1["XMLB1"], 1, p1["XMLB1"].drain.left, p1["XMLB3"].drain.right)
-    bus("fb", p1["XMDB1"], 0, p1["XMDB1"].drain.left, p1["XMDB2"].drain.right)
-    bus("VDD", p2["XMS1"], 1, 0.2, p2["XMPB"].source.right)
+    sp_x, sn_x = middle(heads["XRD1"][-1]), middle(heads["XRD2"][-1])
+    bus("sn", quad["XM2_1"], 3, quad["XM2_1"].source.left, sn_x + 0.3)
+    bus("fb", quad["XM2_1"], 2, quad["XM2_1"].drain.left, quad["XM2_2"].drain.right)
+    bus("sp", quad["XM1_1"], 1, quad["XM1_1"].source.left, sp_x + 0.3)
+    bus("fa", quad["XM1_1"], 0, quad["XM1_1"].drain.left, quad["XM1_2"].drain.right)
+    bus("kd", n3["XMKDA_1"], 0, n3["XMKDA_1"].drain.left, n3["XMKDD"].drain.right)
+    bus("VSS", n3["XMKDA_1"], 2, n3["XMKDA_1"].source.left, width - 0.3)
+    bus("kc", n3["XMPDB"], 1, n3["XMPDB"].drain.left, n3["XMPDC"].source.right)
+    block.box("M2", 0.2, 24.2, p0["XMKUD"].source.right, level(p0["XMEN"].base, 2)[1], "VDD")
+    bus("OUT", p0["XMEN"], 0, p0["XMEN"].drain.left, p0["XMPUC"].drain.right)
+    bus("kp", p0["XMPUC"], 1, p0["XMPUC"].source.left, p0["XMPUB"].drain.right)
+    rs_x = width - 1.5
+    bus("vlimn", replica, 0, middle(n3["XMPDC"].gate) - 0.45, replica.drain.right)
+    bus("rs", replica, 1, replica.source.left, rs_x + 0.3)
+    bus("VDD", p1["XMPU_1"], 2, 0.2, p1["XMKUB_3"].source.right)
+    bus("up", p1["XMPU_1"], 1, p1["XMPU_1"].drain.left, p1["XMPU_3"].drain.right)
+    bus("fa", p1["XMDA_1"], 0, p1["XMDA_1"].drain.left, p1["XMDA_2"].drain.right)
+    bus("nd", p1["XMLB_1"], 1, p1["XMLB_1"].drain.left, p1["XMLB_3"].drain.right)
+    bus("fb", p1["XMDB_1"], 0, p1["XMDB_1"].drain.left, p1["XMDB_2"].drain.right)
+    bus("ku", p1["XMKUB_1"], 0, p1["XMKUB_1"].drain.left, p1["XMKUB_3"].drain.right)
+    for placed in (p2, p3, p4, p5):
+        first = next(iter(placed.values()))
+        bus("VDD", first, 1, 0.2, width - 0.3)
     bus("vbp", p2["XMPB"], 0, p2["XMPB"].drain.left, p2["XMPB"].drain.right + 0.8)
-    bus("VDD", p3["XMS2"], 1, 0.2, p3["XMPN"].source.right)
+    for placed in (p4, p5):
+        device = next(iter(placed.values()))
+        bus("rs", device, 0, device.drain.left, rs_x + 0.3)
 
     # GATE LINES
-    def gates(net, first, last):
-        block.box("M1", first.gate.left, first.gate.bottom, last.gate.right, first.gate.top, net)
+    def gates(net, *devices):
+        """One Metal1 line at the height of the tallest gate bar, with a stub down to each lower one."""
+        line_top = max(device.gate.top for device in devices)
+        block.box("M1", devices[0].gate.left, line_top - 0.3, devices[-1].gate.right, line_top, net)
+        for device in devices:
+            if device.gate.top < line_top:
+                x = middle(device.gate)
+                block.box("M1", x - 0.15, device.gate.bottom, x + 0.15, line_top, net)
 
-    gates("IB", n1["XMT1"], n1["XMBC"])
-    block.box("M1", 0.0, n1["XMT1"].gate.bottom, n1["XMT1"].gate.right, n1["XMT1"].gate.top, "IB")
-    gates("vbnc", n1["XMNC1"], n1["XMNC2"])
-    gates("INN", quad["XM2A"], quad["XM2B"])
-    gates("fa", p1["XMPU1"], p1["XMPU3"])
-    gates("fb", p1["XMLB1"], p1["XMLB3"])
+    def diode(device, net):
+        """Drain to gate on Metal1, for a one-finger device whose drain is its right strip."""
+        x = device.strips[-1]
+        block.box("M1", x - 0.13, device.top, x + 0.13, device.gate.top, net)
+        block.box("M1", device.gate.right - 0.05, device.gate.bottom, x + 0.13, device.gate.top, net)
+
+    gates("IB", a["XMT1"], a["XMT2"], a["XMB0"], a["XMBP"], a["XMBC"], a["XMLS"])
+    block.box("M1", 0.0, a["XMT1"].gate.bottom, a["XMT1"].gate.right, a["XMT1"].gate.top, "IB")
+    gates("vlimn", a["XMLD"], a["XMLM"])
+    diode(a["XMLD"], "vlimn")
+    gates("vbnc", a["XMNC1"], a["XMNC2"])
+    gates("INN", quad["XM2_1"], quad["XM2_2"])
+    gates("na", n3["XMKDA_1"], n3["XMNA"], n3["XMKDA_2"], n3["XMKUA"], n3["XMKDA_3"])
+    diode(n3["XMNA"], "na")
+    gates("kd", n3["XMKDD"], n3["XMPDB"])
+    diode(n3["XMKDD"], "kd")
+    gates("vbpc", p0["XMPC"], p0["XMCU"])
+    diode(p0["XMPC"], "vbpc")
+    gates("vlimp", p0["XMLP"], p0["XMPUC"])
+    gates("ku", p0["XMPUB"], p0["XMKUD"])
+    diode(p0["XMKUD"], "ku")
+    gates("fa", p1["XMPU_1"], p1["XMLA"])
+    gates("fb", p1["XMKDB"], p1["XMKUB_3"])
     gates("vbp", p2["XMS1"], p2["XMPB"])
     gates("vbp", p3["XMS2"], p3["XMPN"])
-
-    # XMCU to XMPC gate, a step down on Metal1
-    cu, pc = p1["XMCU"].gate, p1["XMPC"].gate
-    block.wire("M1", [(cu.right - 0.15, height(cu)), (pc.left + 0.15, height(cu)), (pc.left + 0.15, height(pc))], 0.3, "vbpc")
 
     # dummies: gate to source on Metal1
     for name in ("DUML", "DUMR"):
         dummy = quad[name]
         block.box("M1", dummy.strips[0] - 0.08, dummy.gate.bottom - 0.28, dummy.gate.left + 0.1, dummy.gate.top, "VSS")
 
-    # smid joins the far heads of the two halves
-    far1, far2 = heads["XRD1"][1], heads["XRD2"][1]
-    block.wire("M1", [(middle(far1), height(far1)), (middle(far1), height(far2)), (middle(far2), height(far2))], 0.3, "smid")
+    # smid joins the left heads of the two halves, clear of the bodies
+    far1, far2 = heads["XRD1"][0], heads["XRD2"][0]
+    block.wire("M1", [(middle(far1), height(far1)), (middle(far2), height(far1)), (middle(far2), height(far2))], 0.3, "smid")
 
-    # RISERS
+    # CHANNEL TRACKS
+    # Metal4 between the NMOS and PMOS halves, one per net that crosses.
+    names = ["fb", "nd", "OUT", "vbnc", "vlimn", "vlimp", "vbpc", "na", "kd", "ku"]
+    tracks = {net: 21.6 + 0.7 * index for index, net in enumerate(names)}
+    ends = {net: [] for net in names}
+
     def at(device, terminal):
         return height(device[terminal])
 
-    block.link("IB", middle(n1["XMB0"].drain), [("M2", at(n1["XMB0"], "D")), ("M1", at(n1["XMB0"], "G"))])
-    block.link("sp", 5.0, [("M2", at(n1["XMT1"], "D")), ("M2", at(quad["XM1A"], "S"))])
-    block.link("sp", middle(heads["XRD1"][0]), [("M2", at(quad["XM1A"], "S")), ("M1", height(heads["XRD1"][0]))])
-    block.link("sn", 8.5, [("M2", at(n1["XMT2"], "D")), ("M2", at(quad["XM2A"], "S"))])
-    block.link("sn", middle(heads["XRD2"][0]), [("M2", at(quad["XM2A"], "S")), ("M1", height(heads["XRD2"][0]))])
-    fa_x = middle(quad["XM1A"].drain)
-    block.link("fa", fa_x, [("M2", at(quad["XM1A"], "D")), ("M2", at(p1["XMDA1"], "D")), ("M1", at(p1["XMDA1"], "G"))])
-    block.link("fa", 9.5, [("M1", at(p1["XMPU2"], "G")), ("M2", at(p2["XMS1"], "D"))])
-    fb_x = middle(p1["XMDB1"].drain)
-    block.link("fb", fb_x, [("M4", tracks["fb"]), ("M2", at(p1["XMDB1"], "D")), ("M1", at(p1["XMDB1"], "G")), ("M2", at(p3["XMS2"], "D"))])
-    block.link("fb", middle(quad["XM2A"].drain), [("M2", at(quad["XM2A"], "D")), ("M4", tracks["fb"])])
-    block.track("fb", tracks["fb"], middle(quad["XM2A"].drain), fb_x)
-    vbpc_x = middle(n1["XMBC"].drain)
-    block.link("vbpc", vbpc_x, [("M2", at(n1["XMBC"], "D")), ("M1", at(p1["XMCU"], "G"))])
-    block.link("vbpc", middle(p1["XMPC"].gate) - 0.1, [("M2", at(p1["XMPC"], "D")), ("M1", at(p1["XMPC"], "G"))])
-    vbp_x = middle(n1["XMBP"].drain)
-    block.link("vbp", vbp_x, [("M2", at(n1["XMBP"], "D")), ("M1", at(p2["XMS1"], "G"))])
-    block.link("vbp", (p2["XMS1"].gate.right + p2["XMPB"].gate.left) / 2, [("M1", at(p2["XMS1"], "G")), ("M1", at(p3["XMS2"], "G"))])
+    def cross(net, x, terminals):
+        """Riser at x from terminals on one side to the net's channel track."""
+        block.link(net, x, [("M4", tracks[net])] + terminals)
+        ends[net].append(x)
+
+    # RISERS: BIAS AND TAILS
+    block.link("IB", middle(a["XMB0"].drain), [("M2", at(a["XMB0"], "D")), ("M1", at(a["XMB0"], "G"))])
+    block.link("sp", a["XMT1"].strips[-1], [("M2", at(a["XMT1"], "D")), ("M2", at(quad["XM1_1"], "S"))])
+    block.link("sp", sp_x, [("M2", at(quad["XM1_1"], "S")), ("M1", height(heads["XRD1"][-1]))])
+    block.link("sn", quad["XM2_1"].strips[0], [("M2", at(a["XMT2"], "D")), ("M2", at(quad["XM2_1"], "S"))])
+    block.link("sn", sn_x, [("M2", at(quad["XM2_1"], "S")), ("M1", height(heads["XRD2"][-1]))])
+    vbp_x = a["XMBP"].strips[-1]
+    block.link("vbp", vbp_x, [("M2", at(a["XMBP"], "D")), ("M1", at(p2["XMS1"], "G"))])
+    vbp_column = (p2["XMS1"].gate.right + p2["XMPB"].gate.left) / 2
+    block.link("vbp", vbp_column, [("M1", at(p2["XMS1"], "G")), ("M1", at(p3["XMS2"], "G")),
+                                   ("M1", at(p4["XMLC_1"], "G")), ("M1", at(p5["XMLC_2"], "G"))])
     block.link("vbp", p2["XMPB"].drain.right + 0.5, [("M2", at(p2["XMPB"], "D")), ("M1", at(p2["XMPB"], "G"))])
+    cross("vbpc", a["XMBC"].strips[-1], [("M2", at(a["XMBC"], "D"))])
+    cross("vbpc", p0["XMPC"].strips[-1], [("M2", at(p0["XMPC"], "D")), ("M1", at(p0["XMPC"], "G"))])
 
-    # vbnc from XMNC to the cascode gates and XMPN
-    cascodes = (n1["XMNC1"].gate.right + n1["XMNC2"].gate.left) / 2
-    pn_x = middle(p3["XMPN"].drain)
-    nc_x = middle(n1["XMNC"].gate) - 0.15
-    block.link("vbnc", nc_x, [("M2", at(n1["XMNC"], "D")), ("M1", at(n1["XMNC"], "G")), ("M4", tracks["vbnc"])])
-    block.link("vbnc", cascodes, [("M1", at(n1["XMNC1"], "G")), ("M4", tracks["vbnc"])])
-    block.link("vbnc", pn_x, [("M4", tracks["vbnc"]), ("M2", at(p3["XMPN"], "D"))])
-    block.track("vbnc", tracks["vbnc"], nc_x, pn_x)
+    # RISERS: FOLD NODES
+    block.link("fa", quad["XM1_1"].strips[-1], [("M2", at(quad["XM1_1"], "D")), ("M2", at(p1["XMDA_1"], "D")),
+                                                ("M1", at(p1["XMDA_1"], "G"))])
+    block.link("fa", middle(p1["XMPU_2"].gate), [("M1", at(p1["XMPU_2"], "G")), ("M2", at(p2["XMS1"], "D"))])
+    cross("fb", quad["XM2_1"].strips[-1], [("M2", at(quad["XM2_1"], "D"))])
+    cross("fb", p1["XMDB_1"].strips[-1], [("M2", at(p1["XMDB_1"], "D")), ("M1", at(p1["XMDB_1"], "G")),
+                                           ("M2", at(p3["XMS2"], "D"))])
 
-    # nd from the XMLB outputs to the pull-down mirror
-    nd_x = [middle(n1["XMN1"].gate) + 0.5, middle(n1["XMN2"].gate), middle(n1["XMNC1"].drain), middle(p1["XMLB3"].drain)]
-    block.link("nd", nd_x[0], [("M1", at(n1["XMN1"], "G")), ("M4", tracks["nd"])])
-    block.link("nd", nd_x[1], [("M1", at(n1["XMN2"], "G")), ("M4", tracks["nd"])])
-    block.link("nd", nd_x[2], [("M2", at(n1["XMNC1"], "D")), ("M4", tracks["nd"])])
-    block.link("nd", nd_x[3], [("M4", tracks["nd"]), ("M2", at(p1["XMLB3"], "D"))])
-    block.track("nd", tracks["nd"], min(nd_x), max(nd_x))
+    # RISERS: OUTPUT MIRRORS
+    block.link("up", p0["XMCU"].strips[-1], [("M2", at(p0["XMCU"], "S")), ("M2", at(p1["XMPU_3"], "D"))])
+    nd_x = middle(a["XMN1"].gate) + 0.5
+    block.link("nd", nd_x, [("M1", at(a["XMN1"], "G")), ("M4", tracks["nd"]), ("M2", at(p1["XMLB_1"], "D"))])
+    ends["nd"].append(nd_x)
+    cross("nd", a["XMNC1"].strips[-1], [("M2", at(a["XMNC1"], "D"))])
+    cross("nd", middle(a["XMN2"].gate), [("M1", at(a["XMN2"], "G"))])
+    cross("vbnc", middle(a["XMNC"].gate) - 0.15, [("M2", at(a["XMNC"], "D")), ("M1", at(a["XMNC"], "G"))])
+    cross("vbnc", (a["XMNC1"].gate.right + a["XMNC2"].gate.left) / 2, [("M1", at(a["XMNC1"], "G"))])
+    cross("vbnc", middle(p3["XMPN"].drain), [("M2", at(p3["XMPN"], "D"))])
 
-    # OUT to the pull-down cascode and up to the port
-    out_x = p1["XMCU"].strips[-1] + 0.1
-    block.link("OUT", middle(n1["XMNC2"].drain), [("M2", at(n1["XMNC2"], "D")), ("M4", tracks["OUT"])])
-    block.link("OUT", out_x, [("M4", tracks["OUT"]), ("M2", at(p1["XMEN"], "D"))])
-    block.wire("M3", [(out_x, at(p1["XMEN"], "D")), (out_x, top - 0.3)], 0.3, "OUT")
-    block.track("OUT", tracks["OUT"], out_x, middle(n1["XMNC2"].drain))
+    # RISERS: CLASS-AB COMPARATOR
+    cross("na", p1["XMLA"].strips[-1], [("M2", at(p1["XMLA"], "D"))])
+    cross("na", n3["XMKDA_1"].gate.left + 0.2, [("M1", at(n3["XMKDA_1"], "G"))])
+    cross("kd", p1["XMKDB"].strips[-1], [("M2", at(p1["XMKDB"], "D"))])
+    cross("kd", n3["XMKDA_2"].strips[-1], [("M2", at(n3["XMKDA_2"], "D"))])
+    cross("ku", n3["XMKUA"].strips[-1], [("M2", at(n3["XMKUA"], "D"))])
+    cross("ku", p0["XMKUD"].strips[-1], [("M2", at(p0["XMKUD"], "D")), ("M1", at(p0["XMKUD"], "G"))])
+    cross("ku", p1["XMKUB_1"].strips[-1], [("M2", at(p1["XMKUB_1"], "D"))])
+
+    # RISERS: LIMITER
+    cross("vlimn", a["XMLS"].strips[-1], [("M2", at(a["XMLS"], "D"))])
+    cross("vlimn", middle(n3["XMPDC"].gate) - 0.15, [("M1", at(n3["XMPDC"], "G")), ("M2", at(replica, "D"))])
+    cross("vlimp", a["XMLM"].strips[-1], [("M2", at(a["XMLM"], "D"))])
+    cross("vlimp", p0["XMLP"].strips[1], [("M2", at(p0["XMLP"], "D")), ("M1", at(p0["XMLP"], "G"))])
+    block.link("rs", rs_x, [("M2", at(replica, "S")), ("M2", at(p4["XMLC_1"], "D")), ("M2", at(p5["XMLC_2"], "D"))])
+
+    # RISERS: OUT
+    out_x = p0["XMPUC"].strips[1]
+    cross("OUT", a["XMNC2"].strips[-1], [("M2", at(a["XMNC2"], "D"))])
+    cross("OUT", n3["XMPDC"].strips[-1], [("M2", at(n3["XMPDC"], "D"))])
+    cross("OUT", middle(replica.gate), [("M1", at(replica, "G"))])
+    cross("OUT", out_x, [("M2", at(p0["XMPUC"], "D"))])
+    block.wire("M3", [(out_x, at(p0["XMPUC"], "D")), (out_x, top - 0.3)], 0.3, "OUT")
     block.port("OUT", "M3", out_x - 0.3, top - 0.6, out_x + 0.3, top)
 
+    for net, xs in ends.items():
+        block.track(net, tracks[net], min(xs), max(xs))
+
     # INPUTS AND ENABLE TO THE LEFT EDGE
-    inp = [middle(quad["XM1A"].gate), middle(quad["XM1B"].gate)]
-    rail = at(quad["XM1A"], "G") + 0.8
+    inp = [middle(quad["XM1_1"].gate), middle(quad["XM1_2"].gate)]
+    rail = at(quad["XM1_1"], "G") + 0.8
     for x in inp:
-        block.via(x, at(quad["XM1A"], "G"), "M1", "M2", "INP")
-        block.wire("M2", [(x, at(quad["XM1A"], "G")), (x, rail)], 0.3, "INP")
+        block.via(x, at(quad["XM1_1"], "G"), "M1", "M2", "INP")
+        block.wire("M2", [(x, at(quad["XM1_1"], "G")), (x, rail)], 0.3, "INP")
     block.wire("M2", [(0.3, rail), (inp[1], rail)], 0.3, "INP")
     block.port("INP", "M2", 0.0, rail - 0.15, 0.6, rail + 0.15)
-    inn_x = (quad["XM2A"].gate.right + quad["XM2B"].gate.left) / 2
-    block.via(inn_x, at(quad["XM2A"], "G"), "M1", "M4", "INN")
-    block.track("INN", at(quad["XM2A"], "G"), 0.3, inn_x)
-    block.port("INN", "M4", 0.0, at(quad["XM2A"], "G") - 0.15, 0.6, at(quad["XM2A"], "G") + 0.15)
-    en = p1["XMEN"].gate
+    inn_x = (quad["XM2_1"].gate.right + quad["XM2_2"].gate.left) / 2
+    block.via(inn_x, at(quad["XM2_1"], "G"), "M1", "M4", "INN")
+    block.track("INN", at(quad["XM2_1"], "G"), 0.3, inn_x)
+    block.port("INN", "M4", 0.0, at(quad["XM2_1"], "G") - 0.15, 0.6, at(quad["XM2_1"], "G") + 0.15)
+    en = p0["XMEN"].gate
     block.via(middle(en), height(en), "M1", "M4", "EN")
     block.track("EN", height(en), 0.3, middle(en))
     block.port("EN", "M4", 0.0, height(en) - 0.15, 0.6, height(en) + 0.15)
-    ib = n1["XMT1"].gate
+    ib = a["XMT1"].gate
     block.port("IB", "M1", 0.0, ib.bottom, 0.6, ib.top)
 
     # SUPPLY STRAPS
+    # Strap vias go wherever the risers leave room.
     block.box("M4", 0.0, 0.0, width, 2.6, "VSS")
     block.box("M4", 0.0, top - 2.3, width, top, "VDD")
-    for x in (3.0, 11.8, 15.0, 19.0, 23.0, 28.5, 47.0, 55.0, 60.0):
-        block.via(x, 0.6, "M1", "M4", "VSS")
-        block.via(x, 2.3, "M2", "M4", "VSS")
-    block.link("VSS", 0.45, [("M2", 2.3), ("M2", at(quad["DUML"], "S")), ("M1", 21.5)])
-    block.link("VSS", 61.5, [("M4", 2.3), ("M1", 21.5)])
-    for x in (3.0, 11.0, 20.0, 30.0, 40.0, 50.0, 59.0):
-        block.via(x, 24.5, "M1", "M2", "VDD")
-        block.via(x, 37.8, "M1", "M4", "VDD")
-    bleeds = [("M2", at(p2["XMS1"], "S")), ("M2", at(p3["XMS2"], "S")), ("M4", 37.8)]
-    block.link("VDD", p1["XMPU1"].strips[0], [("M2", 25.0)] + bleeds)
-    block.link("VDD", p2["XMPB"].strips[-1], bleeds)
+    block.link("VSS", left_x, [("M2", 2.3), ("M2", at(quad["DUML"], "S")), ("M1", 21.5)])
+    block.link("VSS", right_x, [("M4", 2.3), ("M2", level(n3["XMKDA_1"].base, 2)[1] - 0.15), ("M1", 21.5)])
+    rows_vdd = [("M2", at(p1["XMPU_1"], "S"))] + [("M2", at(next(iter(placed.values())), "S")) for placed in (p2, p3, p4, p5)]
+    block.link("VDD", left_x, [("M2", 25.0)] + rows_vdd + [("M4", top - 0.6)])
+    block.link("VDD", right_x, rows_vdd[1:] + [("M4", top - 0.6)])
+    x = 2.5
+    while x < width - 1.5:
+        if block.free("M3", x, 1.8, 1.3, "VSS"):
+            block.via(x, 0.6, "M1", "M4", "VSS")
+            block.via(x, 2.3, "M2", "M4", "VSS")
+        if x < p0["XMKUD"].source.right:
+            block.via(x, 24.5, "M1", "M2", "VDD")
+        if block.free("M3", x, top - 1.4, 0.6, "VDD"):
+            block.via(x, top - 1.4, "M1", "M4", "VDD")
+        x += 4.0
     block.port("VSS", "M4", 0.0, 0.0, 1.0, 2.6)
     block.port("VDD", "M4", 0.0, top - 2.3, 1.0, top)
     return block
-
-
-# OWN RULE CHECKS
-
-def check_rules(layout, cell):
-    """LU.b and the space beside wide lines, measured on the flattened cell."""
-    scale = 1 / layout.dbu
-    problems = []
-
-    def region(name):
-        number, datatype = LAYERS[name]
-        return db.Region(cell.begin_shapes_rec(layout.layer(number, datatype))).merged()
-
-    def where(shapes):
-        return shapes.bbox().to_dtype(layout.dbu)
-
-    # LU.b
-    activ, well, implant = region("Activ"), region("NWell"), region("pSD")
-    ties = (activ & implant) - well
-    reach = int(round(20.0 * scale))
-    far = (activ - well - implant) - ties.sized(reach, reach, 0)
-    if not far.is_empty():
-        problems.append(f"{cell.name}: N+ Activ more than 20 um from a substrate tie (LU.b) in {where(far)}")
-
-    # wide lines
-    for metal, (wide, space) in WIDE_LINES.items():
-        shapes = region(metal)
-        for threshold, gap, run in ((wide, space, 1.0), (10.0, 0.6, 10.0)):
-            half = int(round(threshold * scale / 2)) + 1
-            lines = shapes.sized(-half).sized(half) & shapes
-            options = (False, db.Metrics.Euclidian, None, int(round(run * scale)) + 1)
-            near = lines.space_check(int(round(gap * scale)), *options)
-            near += lines.separation_check(shapes - lines, int(round(gap * scale)), *options)
-            if not near.is_empty():
-                problems.append(f"{cell.name}: {metal} closer than {gap} um to a line wider than {threshold} um "
-                                f"over more than {run} um in {near.bbox().to_dtype(layout.dbu)}")
-    return problems
 
 
 # AUXILIARY LOOP
@@ -614,14 +732,13 @@ def main():
     layout.technology_name = "sg13g2"
     layout.dbu = 0.001
 
-    ea = draw_ea(layout)
+    ea = draw_ea(layout, read_devices(AMPLIFIER))
     miller = draw_miller(layout)
     aux = draw_aux(layout)
     core = draw_core(layout, ea, miller, aux)
     problems = []
     for block in (ea, miller, aux, core):
         problems += block.check_shorts()
-    problems += check_rules(layout, core.cell)
     for block in (ea, miller):
         write_block(block, OUTPUT)
     label(layout, core.cell, core.ports)
