@@ -31,5 +31,12 @@ crossings:
 	signoff sim benches/crossings.toml dc loop step step_train startup ramp --corner $(CROSSINGS) \
 	  --samples 0 -j $(JOBS) --out build/crossings
 
-layout pex model:
+layout:
+	@if [ -z "$(PDK_ROOT)" ]; then echo "make layout: PDK_ROOT is not set" >&2; exit 2; fi
+	mkdir -p build/layout
+	for cell in kalreg_ea kalreg_miller; do grep -v cparasitic cells/$$cell.spice > build/layout/$$cell.spice || exit 1; done
+	grep -v -e cparasitic -e kalreg_aux cells/kalreg_core.spice > build/layout/kalreg_core.spice
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/kalreg_core.py
+
+pex model:
 	@echo "make $@: not built yet; the part is listed in signoff/pending" >&2; exit 2
