@@ -1,52 +1,51 @@
-kalreg core: amplifier gain at PG with the aux loop connected
+* kalreg core_gain: amplifier gain at PG with the aux loop connected, at {iload}
 .include cells/kalreg_core.spice
 .include cells/kalreg_pass.spice
 .include cells/kalreg_divider.spice
 .include cells/kalreg_bias.spice
 .include cells/kalreg_supply_monitor.spice
+.include benches/tile_load.spice
 
-* SUPPLY, REFERENCE AND ENABLE
+* SUPPLY, REFERENCE, ENABLE
 VSUP vsup 0 {vdd}
-RSUP vsup VDD 0.2
+RSUP vsup vdd 0.2
 VREFS vrefs 0 0.75
-RREF vrefs VREF 10k
+RREF vrefs vref 10k
 VENS ens 0 {vdd}
-REN ens EN 1k
+REN ens en 1k
 
-* BIAS AND SUPPLY MONITOR
-XBIAS VDD 0 EN IB_EA IB_AUX IB_MIN kalreg_bias
-XMON VDD 0 EN VREF PG kalreg_supply_monitor
-
-* CORE, PASS DEVICE AND DIVIDER
-XCORE VDD 0 EN VREF VFB VOUT PG IB_EA IB_AUX kalreg_core
-XPASS VDD 0 EN PG VOUT IB_MIN kalreg_pass
-XDIV VOUT vfbd 0 kalreg_divider
-ILOAD VOUT 0 {iload}
-
-* LOOP BROKEN FOR AC
-* The 1 GH inductor closes the loop at DC so the operating point is the
-* regulating one, and the 1 F capacitor drives the amplifier input in AC.
-* VOUT is held in AC by 1 F. Otherwise the pass device, with its gain into
-* the current-source load, multiplies the small current that its gate draws
-* from PG, and the figure no longer describes the amplifier.
-LDC vfbd VFB 1e9
-CAC vin VFB 1
-VAC vin 0 dc 0 ac 1
-CHOLD VOUT 0 1
+* REGULATOR WITH ITS OUTPUT HELD IN AC
+* VAC drives the amplifier input in series with the divider, so the loop stays
+* closed at DC, and 1 F holds VOUT in AC. With VOUT free the pass device's gain
+* would multiply the small current that PG feeds into its gate.
+XCORE vdd 0 en vref vfb vout pg ib_ea ib_aux kalreg_core
+XPASS vdd 0 en pg vout ib_min kalreg_pass
+XDIV vout vfbd 0 kalreg_divider
+XBIAS vdd 0 en ib_ea ib_aux ib_min kalreg_bias
+XMON vdd 0 en vref pg kalreg_supply_monitor
+XCIEA ib_ea 0 cparasitic c=30f
+XCIAUX ib_aux 0 cparasitic c=30f
+XCIMIN ib_min 0 cparasitic c=60f
+XTILE vout load 0 tile_load
+ILOAD load 0 dc {iload}
+RLEAK load 0 1meg
+VAC vfb vfbd dc 0 ac 1
+CHOLD vout 0 1
 
 * OPERATING POINT
-* The operating point failed at slow_cold without these, and ngspice's
-* transient fallback then left the amplifier off.
 .include benches/op_hints_open.spice
 
-.save v(PG) v(VFB) v(VOUT)
 .control
 set num_threads=1
 op
-let pgop = v(PG)
+let pgop = v(pg)
 echo "pg_op_v = $&pgop"
+
+* A second solve that starts from the first one skips gmin and source
+* stepping and falls back to a transient, so each analysis starts afresh.
+reset
 ac dec 10 0.1 1e6
-let h = v(PG)/v(VFB)
+let h = v(pg)/v(vfb)
 write gain.raw h
 .endc
 .end

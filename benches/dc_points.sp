@@ -12,7 +12,8 @@ REN ens en 1k
 
 XDUT vdd 0 vref en vout kalreg
 XTILE vout load 0 tile_load
-ILOAD load 0 dc 100u
+.param ipoint = 100u
+ILOAD load 0 dc {ipoint}
 RLEAK load 0 1meg
 
 * OPERATING POINT
@@ -23,11 +24,13 @@ set num_threads=1
 op
 let vout_v = v(vout)
 echo "vout_v = $&vout_v"
-alter iload dc = 2m
+alterparam ipoint = 2m
+reset
 op
 let vout_v = v(vout)
 echo "vout_v = $&vout_v"
-alter iload dc = 20m
+alterparam ipoint = 20m
+reset
 op
 let vout_v = v(vout)
 echo "vout_v = $&vout_v"

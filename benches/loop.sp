@@ -18,8 +18,9 @@ REN ens en 1k
 * the injection source sits between the core's PG and the array's gate, so
 * the main loop and the local loops through Cc and the aux all cross it
 XCORE vdd 0 en vref vfb vout pgc ib_ea ib_aux kalreg_core
-VINJ pg pgc dc 0 ac 1
-IINJ 0 pgc dc 0 ac 0
+.param vac = 1 iac = 0
+VINJ pg pgc dc 0 ac {vac}
+IINJ 0 pgc dc 0 ac {iac}
 XPASS vdd 0 en pg vout ib_min kalreg_pass
 XDIV vout vfb 0 kalreg_divider
 XBIAS vdd 0 en ib_ea ib_aux ib_min kalreg_bias
@@ -47,9 +48,11 @@ if abs(vout_op - 0.9) gt 0.045
 end
 
 * VOLTAGE, THEN CURRENT INJECTION
+reset
 ac dec 40 10 1g
-alter vinj ac = 0
-alter iinj ac = 1
+alterparam vac = 0
+alterparam iac = 1
+reset
 ac dec 40 10 1g
 
 * Middlebrook's combination of the two return ratios

@@ -13,7 +13,8 @@ REN ens en 1k
 
 XDUT vdd 0 vref en vout kalreg
 XTILE vout load 0 tile_load
-ILOAD load 0 dc 100u
+.param inoise = 100u
+ILOAD load 0 dc {inoise}
 RLEAK load 0 1meg
 
 * OPERATING POINT
@@ -28,11 +29,13 @@ if abs(vout_op - 0.9) gt 0.045
   echo "noise: the operating point does not regulate, no density written"
   quit 1
 end
+reset
 noise v(vout) vrefs dec 20 10 1meg
 setplot previous
 write noise_light.raw onoise_spectrum
 
-alter iload dc = 20m
+alterparam inoise = 20m
+reset
 op
 let vout_op = v(vout)
 echo "vout_op_v = $&vout_op"
@@ -40,6 +43,7 @@ if abs(vout_op - 0.9) gt 0.045
   echo "noise: the operating point does not regulate at 20 mA, no density written"
   quit 1
 end
+reset
 noise v(vout) vrefs dec 20 10 1meg
 setplot previous
 write noise_heavy.raw onoise_spectrum

@@ -27,6 +27,7 @@ if abs(vout_op - 0.9) gt 0.045
   echo "psrr: the operating point does not regulate, no response written"
   quit 1
 end
+reset
 ac dec 20 1k 100meg
 let vout = v(vout)
 let vdd = v(vdd)
