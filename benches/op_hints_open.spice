@@ -1,9 +1,9 @@
 * op_hints_open: the same hints for decks that hold the blocks at the top, opened at PG
 * gmin and source stepping fail from a cold start on the bias loop and the
 * monitor's latch, and ngspice's transient fallback would then pick the state.
-* The 1 Tohm shunts give the rppd chains' inner nodes a path during gmin
+* The 100 Gohm shunts give the rppd chains' inner nodes a path during gmin
 * stepping; they move VOUT by under 0.1 mV.
-.option rshunt=1e12
+.option rshunt=1e11
 .nodeset v(vout)=0.9 v(vfb)=0.75 v(pg)={vdd-0.35}
 .nodeset v(xbias.nbias)=0.24 v(xbias.pbias)={vdd-0.49} v(xbias.pcascode)={vdd-0.63}
 .nodeset v(xmon.hold)=0 v(xmon.hold_n)={vdd} v(xmon.in_range)={vdd} v(xmon.mid)=0
@@ -12,3 +12,6 @@
 .nodeset v(xmon.b3)={0.549*vdd} v(xmon.b4)={0.484*vdd} v(xmon.b5)={0.420*vdd} v(xmon.b6)={0.355*vdd} v(xmon.b7)={0.291*vdd}
 .nodeset v(xmon.b8)={0.226*vdd} v(xmon.b9)={0.162*vdd} v(xmon.b10)={0.097*vdd} v(xmon.hys)={0.033*vdd}
 .nodeset v(xcore.xea.fa)={vdd-0.4} v(xcore.xea.fb)={vdd-0.4} v(xcore.xea.sp)=0.5 v(xcore.xea.sn)=0.5
+.nodeset v(xcore.xea.kd)=0 v(xcore.xea.ku)={vdd} v(xcore.xea.na)=0.25 v(xcore.xea.nd)=0.28
+.nodeset v(xcore.xaux.gn)=0 v(xcore.xaux.gp)={vdd} v(xcore.xaux.gs)=0 v(xcore.xaux.cc)=0 v(xcore.xaux.cb)={vdd} v(xcore.xaux.midn)={vdd} v(xcore.xaux.mo)={vdd}
+.nodeset v(xcore.xea.kcs)=0 v(xcore.xea.kps)={vdd} v(xcore.xea.kds)=0 v(xcore.xea.kus)={vdd} v(xcore.xea.vlimn)=0.2 v(xcore.xea.vlimp)={vdd-0.3}

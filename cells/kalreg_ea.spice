@@ -49,14 +49,23 @@ XMLA  na   fa   VDD VDD sg13_lv_pmos w=2u l=2u ng=1  ; half of I_a into the NMOS
 XMNA  na   na   VSS VSS sg13_lv_nmos w=1u l=2u ng=1
 XMKDB kd   fb   VDD VDD sg13_lv_pmos w=2u l=2u ng=1  ; half of I_b
 XMKDA kd   na   VSS VSS sg13_lv_nmos w=3u l=2u ng=3  ; against 1.5 I_a
-XMKDD kd   kd   VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1
-XMPDB kc   kd   VSS VSS sg13_lv_nmos w=5u l=1u ng=5  ; pull-down boost, x10, 1 um long to keep its off-state leakage at fast small
+XMKDD kd   kd   kds VSS sg13_lv_nmos w=1u l=1u ng=1  ; stacked diode, like the output below
+XMKDE kds  kd   VSS VSS sg13_lv_nmos w=1u l=1u ng=1
+XMPDB kc   kd   kcs VSS sg13_lv_nmos w=10u l=1u ng=5  ; pull-down boost, x10
+XMPDS kcs  kd   VSS VSS sg13_lv_nmos w=10u l=1u ng=5  ; stacked, see below
 XMPDC OUT  vlimn kc VSS sg13_lv_nmos w=3u l=1u ng=1  ; caps it near the limiter current, wider for the drop across XMPDB
 XMKUA ku   na   VSS VSS sg13_lv_nmos w=1u l=2u ng=1  ; half of I_a
 XMKUB ku   fb   VDD VDD sg13_lv_pmos w=6u l=2u ng=3  ; against 1.5 I_b
-XMKUD ku   ku   VDD VDD sg13_lv_pmos w=1u l=1u ng=1
-XMPUB kp   ku   VDD VDD sg13_lv_pmos w=10u l=1u ng=5  ; pull-up boost, x10, 1 um long like XMPDB
+XMKUD ku   ku   kus VDD sg13_lv_pmos w=2u l=1u ng=1  ; stacked diode
+XMKUE kus  ku   VDD VDD sg13_lv_pmos w=2u l=1u ng=1
+XMPUB kp   ku   kps VDD sg13_lv_pmos w=20u l=1u ng=10  ; pull-up boost, x10
+XMPUS kps  ku   VDD VDD sg13_lv_pmos w=20u l=1u ng=10
 XMPUC OUT  vlimp kp VDD sg13_lv_pmos w=6u l=1u ng=3  ; caps it near the limiter current, wider for the drop across XMPUB
+
+* The boost outputs are stacked pairs. A single device leaked at rest, and the
+* cap device, whose gate follows PG through the limiter, turned that leakage
+* into a negative conductance at PG that outweighed the mirrors' own at slow
+* and 0.1 mA, so the loop gain at DC changed sign.
 
 * BOOST LIMITER
 * A replica of the pass array at 1/128 sets the boost ceiling, less 1 uA and
