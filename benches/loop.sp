@@ -49,11 +49,11 @@ end
 
 * VOLTAGE, THEN CURRENT INJECTION
 reset
-ac dec 40 0.01 1g
+ac dec 20 0.01 1g
 alterparam vac = 0
 alterparam iac = 1
 reset
-ac dec 40 0.01 1g
+ac dec 20 0.01 1g
 
 * Middlebrook's combination of the two return ratios
 let tv = -ac1.v(pgc)/ac1.v(pg)

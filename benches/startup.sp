@@ -16,19 +16,24 @@ XTILE vout load 0 tile_load
 * resistive load, so the output sits at ground before enable
 RL load 0 45
 
+* The disabled operating point has many nodes between off devices, and gmin
+* stepping needs the 100 Gohm shunts there as in the AC benches.
+.option rshunt=1e11
+
 .control
 set num_threads=1
 
 * DISABLED, NO LOAD
-* The operating point has EN low. Only the output discharge holds VOUT down
-* against the pass array's leakage here.
+* EN stays low for this first microsecond. Only the output discharge holds
+* VOUT down against the pass array's leakage here.
 alter RL 1e9
-op
+save v(vout) v(en)
+tran 5n 0.9u
 let vout = v(vout)
-write startup_off.raw vout
+let en = v(en)
+write startup_off.raw vout en
 alter RL 45
 
-save v(vout) v(en)
 tran 5n 16u
 let vout = v(vout)
 let en = v(en)

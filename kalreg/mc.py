@@ -36,7 +36,7 @@ class Figure:
 FIGURES = [
     Figure("dc_points", "vout_v", "Output, 0.1, 2 and 20 mA", "V", low=0.864, high=0.936),
     Figure("loop", "pm_deg", "Phase margin, 0.1, 2 and 20 mA", "deg", low=45.0, at="iload=100u,2m,20m"),
-    Figure("aux_block", "i_idle_na", "Aux current into PG at rest", "nA", high=100.0, limit_from="the project's budget (0.1 uA at 3 sigma)"),
+    Figure("aux_idle", "i_idle_na", "Aux current into PG at rest", "nA", high=100.0, limit_from="the project's budget (0.1 uA at 3 sigma)"),
 ]
 
 
@@ -148,7 +148,7 @@ def write_report(records, samples, run, path, picture):
         f"{run}. Each corner ran {samples} fixed-seed mismatch samples of the schematic",
         "through ``signoff sim``. The output comes from the dc_points bench (operating points at",
         "0.1, 2 and 20 mA), the margin from the loop bench at the same loads, and the aux's idle",
-        "current from the aux_block bench. A sample that printed no figure counts as a failure.",
+        "current from the aux_idle bench. A sample that printed no figure counts as a failure.",
         "",
         ".. list-table::",
         "   :header-rows: 1",

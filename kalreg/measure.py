@@ -651,9 +651,10 @@ def _step_train(plots, options):
 
 def _startup(plots, options):
     *runs, disabled = plots
-    if disabled.points != 1 or "time" in disabled.vectors:
-        raise MeasureError("the last file must hold one operating point with EN low, not a run")
-    figures = [("vout_before_en_v", abs(float(disabled.get("vout")[0])))]
+    time = _check_time(disabled.get("time"), [disabled.get("vout"), disabled.get("en")])
+    if np.max(disabled.get("en")) > 0.1:
+        raise MeasureError("the last file must be a run with EN low throughout")
+    figures = [("vout_before_en_v", abs(_mean(time, disabled.get("vout"), *_tail(time[0], time[-1], 0.2))))]
     for plot in runs:
         time, vout = plot.get("time"), plot.get("vout")
         trigger = _first_edge(time, plot.get("en"), True, "en")

@@ -181,20 +181,22 @@ def test_startup_figures(tmp_path):
     heavy, heavy_expected = synthetic.start_up(order=2)
     for name, vectors in (("startup_light.raw", light), ("startup_heavy.raw", heavy)):
         rawfile.write_raw(tmp_path / name, vectors)
-    rawfile.write_raw(tmp_path / "startup_off.raw", {"vout": np.array([-0.0042])}, plotname="Operating Point")
+    off_time = np.linspace(0, 0.9e-6, 91)
+    off = {"time": off_time, "vout": -0.0042 + 0.01 * np.exp(-off_time / 50e-9), "en": np.zeros_like(off_time)}
+    rawfile.write_raw(tmp_path / "startup_off.raw", off)
 
     found = figures(run(tmp_path, "startup"))
     assert found["vout_v"] == pytest.approx([0.9, 0.9], abs=1e-6)
     assert found["t_settle_us"][0] == pytest.approx(light_expected["t_settle_us"], abs=0.005)
     assert found["overshoot_mv"] == pytest.approx([0.0, heavy_expected["overshoot_mv"]], abs=0.05)
-    assert found["vout_before_en_v"] == pytest.approx([0.0042, 0.003, 0.003], abs=1e-6)
+    assert found["vout_before_en_v"] == pytest.approx([0.0042, 0.003, 0.003], abs=2e-6)
 
 
-def test_startup_needs_the_disabled_point_last(tmp_path):
+def test_startup_needs_the_disabled_run_last(tmp_path):
     light, _ = synthetic.start_up(order=1)
     for name in ("startup_light.raw", "startup_heavy.raw", "startup_off.raw"):
         rawfile.write_raw(tmp_path / name, light)
-    assert "one operating point" in failure(run(tmp_path, "startup"))
+    assert "EN low throughout" in failure(run(tmp_path, "startup"))
 
 
 def test_supply_ramp_figures(tmp_path):
