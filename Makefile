@@ -34,8 +34,7 @@ crossings:
 layout:
 	@if [ -z "$(PDK_ROOT)" ]; then echo "make layout: PDK_ROOT is not set" >&2; exit 2; fi
 	mkdir -p build/layout
-	for cell in kalreg_ea kalreg_miller; do grep -v cparasitic cells/$$cell.spice > build/layout/$$cell.spice || exit 1; done
-	grep -v -e cparasitic -e kalreg_aux cells/kalreg_core.spice > build/layout/kalreg_core.spice
+	for cell in kalreg_core kalreg_ea kalreg_miller kalreg_aux; do grep -v cparasitic cells/$$cell.spice > build/layout/$$cell.spice || exit 1; done
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/kalreg_core.py
 
 pex model:

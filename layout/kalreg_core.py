@@ -1,3 +1,4 @@
+import math
 import os
 import sys
 
@@ -26,6 +27,8 @@ SPACE = {"M1": 0.18, "M2": 0.21, "M3": 0.21, "M4": 0.21, "M5": 0.21, "TM1": 1.64
 
 OUTPUT = "build/gds"
 AMPLIFIER = "cells/kalreg_ea.spice"  # sizes and nets of every drawn device
+AUXILIARY = "cells/kalreg_aux.spice"
+MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 
 # Drawn units and fingers per unit, where a device is not drawn as one PCell of its own ng
 SPLIT = {
@@ -35,6 +38,11 @@ SPLIT = {
     "XMKDA": (3, 1),
     "XMLC": (2, 6),
     "XMCU": (1, 2),  # folded, to keep the row height
+}
+
+# Auxiliary loop devices folded to the height of their row
+AUX_SPLIT = {
+    "XMR6": (1, 2), "XMR9": (1, 2), "XMLP": (1, 16), "XMSW": (1, 16),
 }
 
 
@@ -63,7 +71,7 @@ def height(box):
 # DEVICE TABLE
 
 def read_devices(path):
-    """MOS and rppd instances of a schematic, with their nodes and w, l and ng in um."""
+    """MOS, rppd and cap_cmim instances of a schematic, with their nodes and w, l and ng in um."""
     devices = {}
     with open(path) as deck:
         for line in deck:
@@ -72,7 +80,7 @@ def read_devices(path):
                 continue
             nodes = [word for word in words[1:] if "=" not in word]
             model = nodes.pop()
-            if model not in ("sg13_lv_nmos", "sg13_lv_pmos", "rppd"):
+            if model not in MOS + ("rppd", "cap_cmim"):
                 continue
             sizes = {}
             for word in words:
@@ -84,15 +92,15 @@ def read_devices(path):
     return devices
 
 
-def split_units(devices):
+def split_units(devices, split=SPLIT):
     """Drawn units of every MOS, named NAME_1, NAME_2 and so on where a device is split."""
     units = {}
     for name, device in devices.items():
-        if device["model"] == "rppd":
+        if device["model"] not in MOS:
             continue
         drain, gate, source, _ = device["nodes"]
         ng = int(device.get("ng", 1))
-        count, fingers = SPLIT.get(name, (1, ng))
+        count, fingers = split.get(name, (1, ng))
         if (count * fingers) % ng:
             raise RuntimeError(f"{name}: {count} units of {fingers} fingers do not make {ng} fingers")
         for index in range(count):
@@ -129,6 +137,7 @@ class Block:
         self.name = name
         self.ports = {}
         self.nets = {}
+        self.drawn_cuts = {}
 
     def layer(self, name):
         number, datatype = LAYERS[name]
@@ -152,20 +161,35 @@ class Block:
             self.box(layer, min(x1, x2) - half, min(y1, y2) - half,
                      max(x1, x2) + half, max(y1, y2) + half, net)
 
-    def via(self, x, y, low, high, net=None, columns=1, rows=1):
-        """Via stack centred at (x, y) from metal low up to metal high, with a pad on every level."""
+    @staticmethod
+    def cuts(x, y, low, high, columns=1, rows=1):
+        """Cut boxes of a via stack, by cut layer."""
         first, last = METALS.index(low), METALS.index(high)
-        extents = {}
+        boxes = []
         for step in range(first, last):
             cut = CUTS[step]
-            size, pitch, below, above = CUT_RULES[cut]
+            size, pitch, _, _ = CUT_RULES[cut]
             width = size + (columns - 1) * pitch
             height = size + (rows - 1) * pitch
             for column in range(columns):
                 for row in range(rows):
                     cx = x - width / 2 + size / 2 + column * pitch
                     cy = y - height / 2 + size / 2 + row * pitch
-                    self.box(cut, cx - size / 2, cy - size / 2, cx + size / 2, cy + size / 2)
+                    boxes.append((cut, dbox(cx - size / 2, cy - size / 2, cx + size / 2, cy + size / 2)))
+        return boxes
+
+    def via(self, x, y, low, high, net=None, columns=1, rows=1):
+        """Via stack centred at (x, y) from metal low up to metal high, with a pad on every level."""
+        first, last = METALS.index(low), METALS.index(high)
+        for cut, shape in self.cuts(x, y, low, high, columns, rows):
+            self.cell.shapes(self.layer(cut)).insert(shape)
+            self.drawn_cuts.setdefault(cut, []).append(shape)
+        extents = {}
+        for step in range(first, last):
+            cut = CUTS[step]
+            size, pitch, below, above = CUT_RULES[cut]
+            width = size + (columns - 1) * pitch
+            height = size + (rows - 1) * pitch
             for metal, margin in ((METALS[step], below), (METALS[step + 1], above)):
                 old = extents.get(metal, (0, 0))
                 extents[metal] = (max(old[0], width + 2 * margin), max(old[1], height + 2 * margin))
@@ -201,6 +225,92 @@ class Block:
         return not any(shape.overlaps(probe) for (metal, owner), shapes in self.nets.items()
                        if metal == layer and owner != net for shape in shapes)
 
+    def clear(self, layer, box, net, space):
+        """No shape of another net on layer closer than space to the box."""
+        probe = box.enlarged(space - 0.001, space - 0.001)
+        return not any(shape.overlaps(probe) for (metal, owner), shapes in self.nets.items()
+                       if metal == layer and owner != net for shape in shapes)
+
+    def riser(self, net, ends, width=0.4, prefer=None, window=None):
+        """Metal3 riser through terminals, at the x nearest prefer where no other net is in the way.
+        An end is (metal, box) for a Metal1 or Metal2 terminal, or (metal, y) for a Metal3 or Metal4
+        height. Returns the x of the riser."""
+        columns = max(1, int((width - 0.29) / 0.48 + 1e-6) + 1)
+        pad = max(0.19 + (columns - 1) * 0.48 + 0.10, 0.40)
+        span = max(width, pad)
+        low, high = window or (-1e6, 1e6)
+        heights = []
+        for metal, where in ends:
+            if isinstance(where, db.DBox):
+                margin = span / 2 if metal == "M2" else 0.15
+                low, high = max(low, where.left + margin), min(high, where.right - margin)
+                heights.append(height(where))
+            else:
+                heights.append(where)
+        if low > high + 1e-6:
+            raise RuntimeError(f"{self.name}: the terminals of {net} share no column for a riser")
+        bottom, top = min(heights), max(heights)
+        centre = (low + high) / 2 if prefer is None else prefer
+        # candidates on a fixed 50 nm grid, so risers of one net that meet on a track share their cuts
+        first = math.ceil(low / 0.05 - 1e-6)
+        grid = {snap(step * 0.05) for step in range(first, math.floor(high / 0.05 + 1e-6) + 1)}
+        candidates = sorted(grid | {snap(low), snap(high)}, key=lambda x: (abs(x - centre), x))
+
+        def apart(x, y, low, high):
+            """The stack's cuts either repeat or keep their space from every cut already drawn."""
+            for cut, shape in self.cuts(x, y, low, high, columns):
+                probe = shape.enlarged(0.219, 0.219)
+                if any(other.overlaps(probe) and other != shape for other in self.drawn_cuts.get(cut, [])):
+                    return False
+            return True
+
+        def fits(x):
+            if not self.clear("M3", dbox(x - span / 2, bottom - 0.2, x + span / 2, top + 0.2), net, 0.25):
+                return False
+            for (metal, _), y in zip(ends, heights):
+                if metal in ("M1", "M2") and not apart(x, y, metal, "M3"):
+                    return False
+                if metal == "M4" and not apart(x, y, "M3", "M4"):
+                    return False
+            for (metal, _), y in zip(ends, heights):
+                if metal in ("M1", "M2") and not self.clear("M2", dbox(x - pad / 2, y - 0.2, x + pad / 2, y + 0.2), net, 0.22):
+                    return False
+                if metal == "M1" and not self.clear("M1", dbox(x - 0.15, y - 0.15, x + 0.15, y + 0.15), net, 0.18):
+                    return False
+                if metal == "M4" and not self.clear("M4", dbox(x - pad / 2, y - 0.2, x + pad / 2, y + 0.2), net, 0.25):
+                    return False
+            return True
+
+        x = next((x for x in candidates if low - 1e-6 <= x <= high + 1e-6 and fits(x)), None)
+        if x is None:
+            raise RuntimeError(f"{self.name}: no free column for {net} between {low:.2f} and {high:.2f} um, "
+                               f"{bottom:.2f} to {top:.2f} um high")
+        for (metal, _), y in zip(ends, heights):
+            if metal in ("M1", "M2"):
+                self.via(x, y, metal, "M3", net, columns=columns)
+            elif metal == "M4":
+                self.via(x, y, "M3", "M4", net, columns=columns)
+        self.box("M3", x - span / 2, bottom - 0.2, x + span / 2, top + 0.2, net)
+        return x
+
+    def gates(self, net, *devices):
+        """One Metal1 line at the height of the tallest gate bar, with a stub down to each lower one."""
+        line_top = max(device.gate.top for device in devices)
+        line = self.box("M1", devices[0].gate.left, line_top - 0.3, devices[-1].gate.right, line_top, net)
+        for device in devices:
+            if device.gate.top < line_top:
+                x = middle(device.gate)
+                self.box("M1", x - 0.15, device.gate.bottom, x + 0.15, line_top, net)
+        return line
+
+    def mim(self, side, x, y, top, bottom):
+        """cap_cmim with its Metal5 plate corner at (x, y). Returns the Metal5 and TopMetal1 plates."""
+        self.place("cmim", {"w": f"{side:g}u", "l": f"{side:g}u"}, x + 0.6, y + 0.6)
+        lower = self.box("M5", x, y, x + side + 1.2, y + side + 1.2, bottom)
+        upper = dbox(x + 1.15, y + 1.15, x + side + 0.05, y + side + 0.05)
+        self.nets.setdefault(("TM1", top), []).append(upper)
+        return lower, upper
+
     # KIT DEVICES
 
     def place(self, device, params, x, y, rotation=0):
@@ -235,9 +345,15 @@ class Block:
             raise RuntimeError(f"{self.name}: {kind} w={w} l={l} ng={ng} drew {len(strips)} strips and {len(gates)} gates")
 
         # gate bar
+        # Below 0.5 um the contact heads of the drain and source reach past the gate end, so the
+        # bar is lifted on a poly stub to keep the Metal1 space.
         left, right, top = gates[0][0], gates[-1][2], gates[0][1]
         centre = (left + right) / 2
         half = max((right - left) / 2, 0.15)
+        lift = max(0.0, snap(max(strip[3] for strip in strips) + 0.18 - top))
+        if lift:
+            self.box("GatPoly", left, top - 0.05, right, top + lift)
+        top += lift
         self.box("GatPoly", centre - half, top, centre + half, top + 0.30)
         contacts = max(1, int((2 * half - 0.14 + 0.20) / 0.36 + 1e-6))
         start = centre - (contacts * 0.36 - 0.20) / 2
@@ -648,22 +764,294 @@ def draw_ea(layout, devices):
 
 # AUXILIARY LOOP
 
-def draw_aux(layout):
-    return Block(layout, "kalreg_aux")
+def draw_aux(layout, devices, top):
+    block = Block(layout, "kalreg_aux")
+    units = split_units(devices, AUX_SPLIT)
+    width = 95.0
+    limit = width - 2.6  # the supply spines run along the right edge
+    vss_x, vdd_x = width - 0.5, width - 1.6
+
+    def row(y, entries):
+        placed = {}
+        x = 1.0
+        for entry in entries:
+            name, levels = entry[:2]
+            unit = units[name]
+            if len(entry) > 2:
+                if entry[2] < x - 1e-6:
+                    raise RuntimeError(f"kalreg_aux: {name} at {entry[2]:.2f} um overlaps its left neighbour")
+                x = entry[2]
+            if x + width_of(unit) > limit:
+                raise RuntimeError(f"kalreg_aux: {name} ends at {x + width_of(unit):.2f} um, past {limit:.2f} um")
+            placed[name] = block.mos(unit["kind"], x, y, unit["w"], unit["l"], unit["ng"],
+                                     unit["gate"], unit["drain"], unit["source"], levels)
+            x += width_of(unit) + 1.0
+        return placed
+
+    def above(placed, deepest):
+        ceiling = max(device.gate.top for device in placed.values())
+        return snap(ceiling + 0.25 + 0.75 + 0.6 * deepest + 0.1)
+
+    def bus(net, device, index, x1, x2):
+        low, high = level(device.base, index)
+        return block.box("M2", x1, low, x2, high, net)
+
+    def right_to(end, name):
+        """Start of a device that ends at end."""
+        return end - width_of(units[name])
+
+    # NMOS BIAS AND SENSE INPUT
+    # The IB mirrors sit together, XMPP beside its reference XMB, and the common-gate input
+    # XMCN beside its replica XMR5 at the same finger width.
+    n1 = row(3.5, [
+        ("XMB", (0, 1)), ("XMPP", (0, 1)), ("XMR0", (0, 1)), ("XMR7", (0, 1)), ("XMR6", (2, 1)),
+        ("XMR5", (0, 2)), ("XMCN", (0, 2)), ("XMR3", (0, 1)), ("XMTN", (0, 1)),
+    ])
+
+    # PMOS REFERENCE AND PRE-SUPPLIES
+    # XMPN beside its reference XMR1, the push tail and clamp in the row above.
+    well_bottom = snap(max(d.gate.top for d in n1.values()) + 6.3)
+    p1 = row(well_bottom + 3.2, [("XMR1", (0, 1)), ("XMPN", (0, 1)), ("XMR2", (0, 1))])
+    p2 = row(above(p1, 1), [("XMR4", (0, 1)), ("XMTP", (0, 1)), ("XMLP", (0, 1))])
+
+    # PMOS MIRRORS AND OUTPUT MIRROR
+    # XMKP stands under the switch, which it feeds, and XMHN under the middle node of the
+    # sink stack.
+    p3 = row(above(p2, 2), [
+        ("XMR9", (2, 1), 44.0), ("XMR8", (0, 2)), ("XMCP", (0, 2)),
+        ("XMI1P", (0, 1), 57.9), ("XMI2P", (0, 1)), ("XMDN", (0, 1), 62.0), ("XMXN", (0, 1)),
+        ("XMHN", (0, 1), 75.5),
+        ("XMCC", (0, 1), right_to(limit, "XMKP") - 1.0 - width_of(units["XMGP"]) - 1.0 - width_of(units["XMCC"])),
+        ("XMGP", (0, 1)), ("XMKP", (0, 1)),
+    ])
+    well_top = snap(max(d.gate.top for d in p3.values()) + 2.2)
+
+    # OUTPUT ROW
+    # The devices on PG are at the top, next to the PG track, with the comparator and the push
+    # mirror output to their left.
+    out_names = ["XMCR", "XMCS", "XMLN", "XMI1N", "XMI2N", "XMDP", "XMXP", "XMGN1", "XMGN2", "XMKN2", "XMKN1", "XMSW"]
+    out_x = limit - sum(width_of(units[name]) for name in out_names) - (len(out_names) - 1)
+    out_levels = {"XMGN1": (0, 2), "XMGN2": (2, 1), "XMKN1": (2, 0), "XMSW": (0, 2)}
+    out = row(snap(well_top + 6.8), [(name, out_levels.get(name, (0, 1))) + ((out_x,) if index == 0 else ())
+                                     for index, name in enumerate(out_names)])
+    if max(d.gate.top for d in out.values()) > top - 3.0:
+        raise RuntimeError("kalreg_aux: the output row runs into the VDD strap")
+
+    # TIES AND WELL
+    block.tap("ptap1", 0.3, 0.1, width - 0.6, 1.0, "VSS")
+    ntap_low = block.tap("ntap1", 0.3, well_bottom + 0.5, width - 0.6, 1.0, "VDD")
+    ntap_high = block.tap("ntap1", 0.3, well_top - 1.7, width - 0.6, 1.0, "VDD")
+    ptap_high = block.tap("ptap1", 0.3, well_top + 1.2, width - 0.6, 1.0, "VSS")
+    block.box("NWell", 0.0, well_bottom, width, well_top)
+
+    # SUPPLY STRAPS
+    block.box("M4", 0.0, 0.0, width, 2.6, "VSS")
+    block.box("M4", 0.0, top - 2.3, width, top, "VDD")
+
+    # ROW BUSES
+    bus("VSS", n1["XMB"], 1, n1["XMB"].source.left, n1["XMTN"].source.right)
+    vln = bus("vln", n1["XMR6"], 2, n1["XMR6"].drain.left, n1["XMR5"].source.right)
+    sn = bus("sn", n1["XMCN"], 2, n1["XMCN"].source.left, n1["XMTN"].drain.right)
+    p_vdd = [bus("VDD", first, 1, first.source.left, vdd_x + 0.4)
+             for first in (p1["XMR1"], p2["XMR4"], p3["XMR9"])]
+    vlp = bus("vlp", p3["XMR9"], 2, p3["XMR9"].drain.left, p3["XMR8"].source.right)
+    out_vss = bus("VSS", out["XMCR"], 1, out["XMCR"].source.left, width - 0.1)
+    cc = bus("cc", out["XMCR"], 0, out["XMCR"].drain.left, out["XMCS"].drain.right)
+    bus("gnx", out["XMGN1"], 2, out["XMGN1"].source.left, out["XMGN2"].drain.right)
+    midn = bus("midn", out["XMKN2"], 0, out["XMKN2"].drain.left, out["XMKN1"].source.right)
+    pg = bus("PG", out["XMKN1"], 2, out["XMKN1"].drain.left, out["XMSW"].source.right)
+
+    # GATE LINES
+    ib_low = block.gates("IB", n1["XMB"], n1["XMPP"], n1["XMR0"], n1["XMR7"])
+    vcgn = block.gates("vcgn", n1["XMR5"], n1["XMCN"])
+    vtn = block.gates("vtn", n1["XMR3"], n1["XMTN"])
+    vrp_low = block.gates("vrp", p1["XMR1"], p1["XMPN"], p1["XMR2"])
+    vrp_high = block.gates("vrp", p2["XMR4"], p2["XMTP"], p2["XMLP"])
+    vcgp = block.gates("vcgp", p3["XMR8"], p3["XMCP"])
+    dn = block.gates("dn", p3["XMDN"], p3["XMXN"])
+    gp = block.gates("gp", p3["XMCC"], p3["XMGP"], p3["XMKP"])
+    ib_high = block.gates("IB", out["XMCS"], out["XMLN"])
+    dp = block.gates("dp", out["XMDP"], out["XMXP"])
+    gn = block.gates("gn", out["XMGN1"], out["XMGN2"], out["XMKN2"], out["XMKN1"])
+
+    # TRACKS
+    # Metal4, one height per net: bias lines under the lower plates, sense nodes under the
+    # sense plates and the fast nodes between the PMOS mirrors and the output row. The bias
+    # tracks stay clear of the sense plates, whose lower plates are the sense nodes.
+    low_channel = snap(max(d.gate.top for d in n1.values()) + 0.6)
+    high_channel = snap(max(d.gate.top for d in p3.values()) + 0.6)
+    plate_floor = 22.6
+    tracks = {
+        "vcgn": low_channel, "IB": low_channel + 0.7, "vtn": low_channel + 1.4, "dn": low_channel + 2.1,
+        "vcgp": low_channel + 3.5,
+        "vrp": plate_floor - 1.7, "sn": plate_floor + 1.0, "sp": plate_floor + 1.7,
+        "gp": high_channel, "gn": high_channel + 0.7, "dp": high_channel + 1.4, "cc": high_channel + 2.1,
+        "cb": high_channel + 2.8, "gs": high_channel + 3.5,
+    }
+    supply_track = low_channel + 4.9  # VDD under the lower vcgp plate
+    if supply_track + 0.5 > ntap_low.bottom:
+        raise RuntimeError("kalreg_aux: the lower channel does not hold its tracks")
+    spans = {net: [] for net in tracks}
+
+    def reach(net, *terminals, width=0.4, prefer=None):
+        ends = list(terminals) + [("M4", tracks[net])]
+        spans[net].append(block.riser(net, ends, width, prefer))
+
+    # SUPPLY SPINES
+    block.riser("VSS", [("M4", 1.3), ("M1", ptap_high), ("M2", out_vss)], 0.8, window=(vss_x, vss_x))
+    block.riser("VDD", [("M4", supply_track), ("M1", ntap_low)] + [("M2", bar) for bar in p_vdd]
+                + [("M1", ntap_high), ("M4", top - 1.15)], 0.8, window=(vdd_x, vdd_x))
+
+    # OUTPUT WIRING
+    # PG, mo and midn take wide risers straight up, and PG leaves at the top edge.
+    for x in (89.3, 91.1):
+        block.riser("mo", [("M2", p3["XMKP"].drain), ("M2", out["XMSW"].drain)], 1.0, prefer=x)
+    block.riser("midn", [("M2", p3["XMHN"].drain), ("M2", midn)], 0.6)
+    pg_x = [block.riser("PG", [("M2", pg), ("M3", top - 0.5)], 1.0, prefer=x) for x in (80.0, 84.6)]
+    block.box("M3", min(pg_x) - 0.5, top - 1.0, max(pg_x) + 0.5, top, "PG")
+    block.port("PG", "M3", min(pg_x) - 0.5, top - 1.0, max(pg_x) + 0.5, top)
+    block.riser("VDD", [("M1", out["XMCR"].gate), ("M4", top - 1.15)])
+
+    def flag(device, net):
+        """Gate bar of a one-finger device, drawn on to the left, so its riser clears the drain riser."""
+        gate = device.gate
+        return block.box("M1", gate.left - 0.75, gate.bottom, gate.right, gate.top, net)
+
+    # RISERS: SWITCH AND COMPARATOR
+    reach("gs", ("M1", out["XMSW"].gate))
+    reach("gs", ("M2", out["XMI2N"].drain))
+    reach("gs", ("M2", p3["XMI2P"].drain))
+    reach("cb", ("M2", out["XMI1N"].drain))
+    reach("cb", ("M1", flag(out["XMI2N"], "cb")), prefer=out["XMI2N"].gate.left - 0.45)
+    reach("cb", ("M2", p3["XMI1P"].drain))
+    reach("cb", ("M1", flag(p3["XMI2P"], "cb")), prefer=p3["XMI2P"].gate.left - 0.45)
+    reach("cc", ("M2", cc))
+    reach("cc", ("M1", flag(out["XMI1N"], "cc")), prefer=out["XMI1N"].gate.left - 0.45)
+    reach("cc", ("M2", p3["XMCC"].drain))
+    reach("cc", ("M1", flag(p3["XMI1P"], "cc")), prefer=p3["XMI1P"].gate.left - 0.45)
+
+    # RISERS: MIRROR OUTPUTS
+    reach("gn", ("M2", out["XMGN1"].drain), ("M1", gn))
+    reach("gn", ("M2", out["XMLN"].drain))
+    reach("gn", ("M2", p3["XMXN"].drain))
+    reach("gn", ("M1", p3["XMHN"].gate))
+    reach("gp", ("M2", p3["XMGP"].drain), ("M1", gp))
+    reach("gp", ("M2", out["XMXP"].drain))
+    reach("gp", ("M2", p2["XMLP"].drain))
+
+    # RISERS: SENSE PATHS
+    reach("dp", ("M2", out["XMDP"].drain), ("M1", dp))
+    reach("dp", ("M2", p3["XMCP"].drain))
+    reach("dp", ("M2", n1["XMPP"].drain))
+    reach("dn", ("M2", p3["XMDN"].drain), ("M1", dn))
+    reach("dn", ("M2", p1["XMPN"].drain))
+    reach("dn", ("M2", n1["XMCN"].drain))
+    reach("sn", ("M2", sn), ("M2", n1["XMTN"].drain))
+    reach("sp", ("M2", p3["XMCP"].source))
+    reach("sp", ("M2", p2["XMTP"].drain), prefer=middle(p3["XMCP"].source))
+
+    # RISERS: BIAS
+    reach("IB", ("M2", n1["XMB"].drain), ("M1", ib_low))
+    reach("IB", ("M1", ib_high))
+    reach("vrp", ("M2", p1["XMR1"].drain), ("M1", vrp_low))
+    reach("vrp", ("M1", vrp_high))
+    reach("vrp", ("M2", n1["XMR0"].drain))
+    reach("vtn", ("M2", n1["XMR3"].drain), ("M1", vtn))
+    reach("vtn", ("M2", p1["XMR2"].drain))
+    reach("vcgn", ("M2", n1["XMR5"].drain), ("M1", vcgn))
+    reach("vcgn", ("M2", p2["XMR4"].drain))
+    reach("vcgp", ("M2", p3["XMR8"].drain), ("M1", vcgp))
+    reach("vcgp", ("M2", n1["XMR7"].drain))
+    block.riser("vln", [("M2", vln), ("M1", n1["XMR6"].gate)])
+    block.riser("vlp", [("M2", vlp), ("M1", p3["XMR9"].gate)])
+
+    # CAPACITORS
+    # The decoupling plates lie over the devices, on the strap of their own supply where they
+    # can. Each top plate reaches its track through a via stack in the gap beside it.
+    def tap_plate(net, plate, x, y):
+        block.via(x, y, "M4", "TM1", net)
+        spans[net].append(x)
+        x1 = min(x - 0.82, plate.right - 0.5) if x > plate.right else x - 0.82
+        x2 = x + 0.82 if x > plate.right else max(x + 0.82, plate.left + 0.5)
+        block.box("TM1", x1, y - 0.82, x2, y + 0.82, net)
+
+    side = devices["XCDIB"]["w"]
+    sense = devices["XCSN"]["w"]
+    slots = [(devices[name]["nodes"][0], devices[name]["nodes"][1], index * (side + 4.2))
+             for index, name in enumerate(("XCDIB", "XCDTN", "XCDCN"))]
+    for net, plate_net, x in slots:
+        lower, upper = block.mim(side, x, 0.0, net, plate_net)
+        tap_plate(net, upper, lower.right + 1.5, tracks[net])
+        for step in range(int((lower.width() - 1.6) / 4.0) + 1):
+            block.via(lower.left + 0.8 + step * 4.0, 1.3, "M4", "M5", "VSS")
+    vcgp_x = slots[-1][2] + side + 1.2 + 1.5
+    lower, upper = block.mim(side, vcgp_x + 1.5, 0.0, *devices["XCDCP"]["nodes"][:2])
+    tap_plate("vcgp", upper, vcgp_x, tracks["vcgp"])
+    block.track("VDD", supply_track, lower.left + 0.5, vdd_x, 0.6)
+    for step in range(int((lower.width() - 1.6) / 4.0) + 1):
+        block.via(lower.left + 0.8 + step * 4.0, supply_track, "M4", "M5", "VDD")
+
+    sense_y = plate_floor - 0.6
+    plates = {}
+    for name, x in (("XCSN", 0.0), ("XCSP", sense + 3.2)):
+        net, plate_net = devices[name]["nodes"][:2]
+        plates[plate_net] = block.mim(sense, x, sense_y, net, plate_net)
+    for net, x in (("sn", 20.0), ("sp", plates["sp"][0].left + 16.0)):
+        block.via(x, tracks[net], "M4", "M5", net)
+        spans[net].append(x)
+    vout_x = plates["sn"][0].right + 1.0
+    vout_y = plates["sn"][1].top - 1.6
+    block.box("TM1", plates["sn"][1].right - 0.5, vout_y - 0.82, plates["sp"][1].left + 0.5, plates["sn"][1].top, "VOUT")
+    block.via(vout_x, vout_y, "M5", "TM1", "VOUT")
+    block.box("M5", vout_x - 0.31, vout_y, vout_x + 0.31, top, "VOUT")
+    block.port("VOUT", "M5", vout_x - 0.31, top - 0.6, vout_x + 0.31, top)
+
+    vrp_gap = plates["sp"][0].right + 1.5
+    lower, upper = block.mim(side, vrp_gap + 1.5, top - 1.0 - side - 1.2, *devices["XCDRP"]["nodes"][:2])
+    # the via clears the lower plates only above them, so a riser takes it down to the track
+    vrp_y = plate_floor + 0.3
+    block.riser("vrp", [("M4", vrp_y), ("M4", tracks["vrp"])], window=(vrp_gap, vrp_gap))
+    block.via(vrp_gap, vrp_y, "M4", "TM1", "vrp")
+    spans["vrp"].append(vrp_gap)
+    block.box("TM1", vrp_gap - 0.82, vrp_y - 0.82, vrp_gap + 0.82, upper.bottom + 1.64, "vrp")
+    block.box("TM1", vrp_gap - 0.82, upper.bottom, upper.left + 0.5, upper.bottom + 1.64, "vrp")
+    for step in range(int((lower.width() - 1.6) / 4.0) + 1):
+        block.via(lower.left + 0.8 + step * 4.0, top - 1.5, "M4", "M5", "VDD")
+
+    # TRACKS AND IB PORT
+    spans["IB"].append(width - 0.3)
+    for net, xs in spans.items():
+        block.track(net, tracks[net], min(xs), max(xs))
+    block.port("IB", "M4", width - 0.6, tracks["IB"] - 0.15, width, tracks["IB"] + 0.15)
+
+    # STRAP VIAS
+    # The lower row's sources and the substrate ties join the VSS strap wherever the risers
+    # leave room.
+    x = 1.5
+    while x < width - 2.5:
+        if block.clear("M3", dbox(x - 0.2, 0.4, x + 0.2, 2.5), "VSS", 0.25):
+            block.via(x, 0.6, "M1", "M4", "VSS")
+            block.via(x, 2.3, "M2", "M4", "VSS")
+            block.box("M3", x - 0.2, 0.4, x + 0.2, 2.5, "VSS")
+        x += 2.0
+
+    block.port("VSS", "M4", 0.0, 0.0, 1.0, 2.6)
+    block.port("VDD", "M4", 0.0, top - 2.3, 1.0, top)
+    return block
 
 
 # CORE
 
 def draw_core(layout, ea, miller, aux):
     """The three blocks, the supply straps across the whole core and the PG and VOUT tracks
-    between the amplifier row and the Miller network."""
+    between the lower row and the Miller network."""
     core = Block(layout, "kalreg_core")
     ea_box = ea.cell.dbbox()
     row_top = ea_box.top
     aux_x = ea_box.right + 2.0
-    pg_y, vout_y = row_top + 0.7, row_top + 1.5
-    miller_y = row_top + 2.4
-    width = snap(max(miller.cell.dbbox().right, aux_x + aux.cell.dbbox().width()) + 0.5)
+    pg_y, vout_y = row_top + 0.9, row_top + 2.1
+    miller_y = row_top + 3.0
+    width = snap(max(miller.cell.dbbox().right, aux_x + aux.cell.dbbox().right) + 0.5)
 
     def put(block, x, y):
         core.cell.insert(db.DCellInstArray(block.cell.cell_index(), db.DTrans(x, y)))
@@ -671,7 +1059,7 @@ def draw_core(layout, ea, miller, aux):
 
     ea_ports = put(ea, 0.0, 0.0)
     miller_ports = put(miller, 0.0, miller_y)
-    put(aux, aux_x, 0.0)
+    aux_ports = put(aux, aux_x, 0.0)
 
     # supply straps
     core.box("M4", 0.0, 0.0, width, 2.6, "VSS")
@@ -682,12 +1070,23 @@ def draw_core(layout, ea, miller, aux):
     pg = miller_ports["PG"][1]
     core.link("PG", out.center().x, [("M4", pg_y), ("M3", out.top)])
     core.link("PG", pg.center().x, [("M4", pg_y), ("M3", pg.bottom)])
-    core.track("PG", pg_y, pg.center().x, width - 0.3, 0.4)
+    core.track("PG", pg_y, pg.center().x, width - 0.5, 1.0)
+
+    # PG from the auxiliary outputs, as wide as their risers
+    tap = aux_ports["PG"][1]
+    core.box("M3", tap.left, tap.bottom, tap.right, pg_y + 0.5, "PG")
+    cuts = int((tap.width() - 0.4) / 0.48)
+    core.via(tap.center().x, pg_y, "M3", "M4", "PG", columns=cuts, rows=2)
 
     # VOUT from the lower plates of Cc
     vout = miller_ports["VOUT"][1]
     core.link("VOUT", vout.center().x, [("M4", vout_y), ("M3", vout.bottom)], 0.6)
     core.track("VOUT", vout_y, vout.center().x, width - 0.3, 0.6)
+
+    # VOUT from the sense capacitors
+    sense = aux_ports["VOUT"][1]
+    core.box("M5", sense.left, sense.bottom, sense.right, vout_y + 0.31, "VOUT")
+    core.via(sense.center().x, vout_y, "M4", "M5", "VOUT")
 
     # PORTS
     left = {"EN": "EN", "VREF": "INN", "VFB": "INP", "IB_EA": "IB"}
@@ -696,10 +1095,11 @@ def draw_core(layout, ea, miller, aux):
         core.port(name, layer, shape.left, shape.bottom, shape.right, shape.top)
     core.port("VSS", "M4", 0.0, 0.0, 1.0, 2.6)
     core.port("VDD", "M4", 0.0, row_top - 2.3, 1.0, row_top)
-    core.port("PG", "M4", width - 0.6, pg_y - 0.2, width, pg_y + 0.2)
+    core.port("PG", "M4", width - 0.6, pg_y - 0.5, width, pg_y + 0.5)
     core.port("VOUT", "M4", width - 0.6, vout_y - 0.3, width, vout_y + 0.3)
-    core.box("M4", width - 2.0, 10.85, width, 11.15, "IB_AUX")
-    core.port("IB_AUX", "M4", width - 0.6, 10.85, width, 11.15)
+    ib = aux_ports["IB"][1]
+    core.box("M4", ib.left, ib.bottom, width, ib.top, "IB_AUX")
+    core.port("IB_AUX", "M4", width - 0.6, ib.bottom, width, ib.top)
     return core
 
 
@@ -725,7 +1125,7 @@ def label(layout, cell, ports):
 
 def main():
     os.makedirs(OUTPUT, exist_ok=True)
-    for name in ("kalreg_core", "kalreg_ea", "kalreg_miller"):
+    for name in ("kalreg_core", "kalreg_ea", "kalreg_miller", "kalreg_aux"):
         if os.path.exists(os.path.join(OUTPUT, f"{name}.gds")):
             os.remove(os.path.join(OUTPUT, f"{name}.gds"))
     layout = db.Layout()
@@ -734,12 +1134,12 @@ def main():
 
     ea = draw_ea(layout, read_devices(AMPLIFIER))
     miller = draw_miller(layout)
-    aux = draw_aux(layout)
+    aux = draw_aux(layout, read_devices(AUXILIARY), ea.cell.dbbox().top)
     core = draw_core(layout, ea, miller, aux)
     problems = []
     for block in (ea, miller, aux, core):
         problems += block.check_shorts()
-    for block in (ea, miller):
+    for block in (ea, miller, aux):
         write_block(block, OUTPUT)
     label(layout, core.cell, core.ports)
     layout.write(os.path.join(OUTPUT, "kalreg_core.gds"))
