@@ -75,17 +75,4 @@ XCDTN vtn   VSS   cap_cmim w=20u l=20u
 XCDCN vcgn  VSS   cap_cmim w=20u l=20u
 XCDCP vcgp  VDD   cap_cmim w=20u l=20u
 
-* WIRE LOADS
-XCW1  sn    VSS cparasitic c=3f
-XCW2  sp    VSS cparasitic c=3f
-XCW3  dn    VSS cparasitic c=2f
-XCW4  dp    VSS cparasitic c=2f
-XCW5  gn    VSS cparasitic c=5f
-XCW6  gp    VSS cparasitic c=5f
-XCW7  midn  VSS cparasitic c=5f
-XCW8  mo    VSS cparasitic c=5f
-XCW9  gs    VSS cparasitic c=5f
-XCW10 cc    VSS cparasitic c=2f
-XCW11 vrp   VSS cparasitic c=10f
-
 .ends kalreg_aux

@@ -9,10 +9,4 @@ XEA   VDD VSS EN VREF VFB PG IB_EA kalreg_ea
 XMIL  PG VOUT kalreg_miller
 XAUX  VDD VSS VOUT PG IB_AUX kalreg_aux
 
-* WIRE LOADS
-XCPG  PG    VSS cparasitic c=30f  ; amplifier, Miller and aux taps
-XCOUT VOUT  VSS cparasitic c=20f  ; sense and Miller plates to the output pin
-XCFB  VFB   VSS cparasitic c=5f
-XCREF VREF  VSS cparasitic c=5f
-
 .ends kalreg_core

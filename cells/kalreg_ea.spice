@@ -81,22 +81,4 @@ XMLP  vlimp vlimp VDD VDD sg13_lv_pmos w=4u l=1u ng=2
 * PULL-UP WHILE DISABLED
 XMEN  OUT  EN   VDD VDD sg13_lv_pmos w=1u l=0.3u ng=1  ; holds the pass device off, leaks pA when EN is high
 
-* WIRE LOADS
-XCFA  fa   VSS cparasitic c=5f
-XCFB  fb   VSS cparasitic c=5f
-XCND  nd   VSS cparasitic c=3f
-XCUP  up   VSS cparasitic c=2f
-XCSP  sp   VSS cparasitic c=3f
-XCSN  sn   VSS cparasitic c=3f
-XCBP  vbp  VSS cparasitic c=10f
-XCBN  vbnc VSS cparasitic c=5f
-XCBC  vbpc VSS cparasitic c=5f
-XCNA  na   VSS cparasitic c=2f
-XCKD  kd   VSS cparasitic c=2f
-XCKU  ku   VSS cparasitic c=2f
-XCKC  kc   VSS cparasitic c=2f
-XCKP  kp   VSS cparasitic c=2f
-XCLN  vlimn VSS cparasitic c=3f
-XCLP  vlimp VSS cparasitic c=3f
-
 .ends kalreg_ea
