@@ -29,7 +29,7 @@ mc:
 
 crossings:
 	signoff sim benches/crossings.toml dc loop step step_train startup ramp --corner $(CROSSINGS) \
-	  --samples 0 -j $(JOBS) --out build/crossings
+	  --schematic --samples 0 -j $(JOBS) --out build/crossings
 
 layout:
 	@if [ -z "$(PDK_ROOT)" ]; then echo "make layout: PDK_ROOT is not set" >&2; exit 2; fi
