@@ -4,7 +4,7 @@ CORNERS := $(shell python3 -c "import tomllib; print(*(c['name'] for c in tomlli
 BENCHES := dc loop startup step
 SIM     := signoff sim $(CONFIG)
 
-.PHONY: typ corner test check layout pex mc crossings model
+.PHONY: typ corner test check layout rules pex mc crossings model
 
 typ:
 	@for bench in $(BENCHES); do $(SIM) $$bench --corner typ --samples 0 || exit 1; done
@@ -17,7 +17,7 @@ corner:
 test:
 	python3 -m pytest -q tests
 
-check: test
+check: test layout rules
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "== signoff run $$config"; signoff run $$config || status=1; done; exit $$status
 
@@ -37,5 +37,12 @@ layout:
 	for cell in kalreg_core kalreg_ea kalreg_miller kalreg_aux; do grep -v cparasitic cells/$$cell.spice > build/layout/$$cell.spice || exit 1; done
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/kalreg_core.py
 
-pex model:
+rules: layout
+	python3 layout/rules.py build/gds/kalreg_core.gds --cell kalreg_core
+
+pex: layout
+	signoff extract signoff/kalreg_core.toml kalreg_core
+	signoff sim $(CONFIG) loop step step_train --corner typ -j $(JOBS) --out build/pex
+
+model:
 	@echo "make $@: not built yet; the part is listed in signoff/pending" >&2; exit 2

@@ -97,6 +97,40 @@ Core
   made it worse (38 dB). A bleed of 2.75 uA, which leaves 0.25 uA in each
   fold diode and halves the output current, gives 60 dB there.
 
+- The model gives PMOS fingers wider than about 15 um a much higher
+  threshold (50 times less current at 60 um), so a 7.5 um diode mirrored
+  into one 60 um finger gave the push half a slope gain of 2 pF. Every
+  mirror finger of the aux is now 10 um or less and matches its diode.
+- PMOS stacks from VDD to PG could not be held off at PG = VDD - 0.125 V.
+  With 10 um fingers they added 12 to 270 nS at fast, whatever held their
+  middle node. The push half now reaches PG through an 80 um NMOS switch
+  whose gate sits at VSS at rest.
+- A dead zone at the sense input, with the pre-supply above the tail, had
+  the first diode swing 0.33 V before it conducted: 7 to 9 ns of delay,
+  173 mV of undershoot at typ and ringing. The first mirror now keeps a
+  standing current, and the dead zone sits at the output-gate clamp.
+- The push switch driven by a plain inverter on the push gate closed about
+  12 ns into the ramp at slow. A copy-current comparator now drives it
+  through two inverters.
+- Clamp and comparator edges coupled through gate overlap into IB and the
+  PMOS reference and moved the pre-sink by more than the push half's
+  standing current, so the switch chattered. The bias lines carry 0.6 pF
+  decoupling capacitors.
+- With the bias off the comparator floated, the switch closed while EN was
+  low, and the push half fired a 56 uA pulse into PG as the bias started.
+  An always-on weak pull-down (XMCR) holds it open.
+- Current-source fingers of 0.5 um against a 2 um reference gave 20 to 25%
+  more current. The aux uses common finger widths throughout.
+- Series resistors of 2 to 8 kohm to stretch the sense time constant
+  deepened the slow undershoot to 141 to 173 mV and did not damp the
+  ring. They were taken out, and the push half's time constant stays at
+  6 to 9 ns, below the planned 10 to 20 ns.
+- A minimum-size push mirror had a threshold sigma of 0.59 mV/ns, with one
+  sample at 0.05 mV/ns. 1 um by 0.5 um devices give 0.28 mV/ns.
+- In an aux_block deck a ``>`` inside ``let`` is read as output redirection,
+  and vectors made after a transient are gone after a later ``op``. The
+  comparisons sit inside ``if``, and the ramp figures print first.
+
 Whole regulator
 ---------------
 
@@ -129,15 +163,35 @@ Whole regulator
   at VOUT = 0.896 V, a different state from the regulating one at
   0.901 V. gmin stepping stopped on singular matrices at the inner nodes
   of rppd chains in the monitor and the bias. Node sets for the bias loop,
-  the monitor and the amplifier, and 1 Tohm shunts to ground, bring every
-  corner to the regulating point without the fallback.
+  the monitor, the amplifier and the aux, and 100 Gohm shunts to ground,
+  bring every corner at 2 and 20 mA to the regulating point without the
+  fallback. At 0.1 mA at the cold corners the fallback is still taken.
 - A node set on a node that a deck does not have stops ngspice with a
   syntax error, so the loop bench sets its split gate node apart from the
   shared hints.
 - The core_gain bench still finds its operating point only through the
-  fallback at 0.1 mA at slow_cold and fast_cold, where the fallback's
-  1 F and 1 GH elements keep the loop from settling and leave PG at 0 V.
-  With node sets taken from the loop bench's solution it converges.
+  fallback at 0.1 mA at slow_cold and fast_cold, where the 1 F that holds
+  VOUT in AC keeps the fallback from settling and leaves PG at 0 V. With
+  node sets taken from a converged solution it converges. Its 1 GH
+  feedback inductor was replaced by a series source, which did not help.
+
+- The amplifier's boost outputs were single devices. At slow and 0.1 mA
+  their leakage, passed by the cap device whose gate follows PG through
+  the limiter, made a negative conductance at PG larger than the mirrors'
+  own, and the loop gain at DC changed sign (the loop bench read
+  -180 degrees at 0.01 Hz). The outputs and their diodes are now stacked
+  pairs. The core gain of 60.3 dB read at 0.1 mA at fast before the
+  change had been lifted by that negative conductance. It is 52.9 dB.
+- A second analysis in the same deck skips gmin and source stepping and
+  goes straight to the transient fallback when its first iteration fails.
+  Each analysis now follows a ``reset``, with load changes made through
+  ``alterparam`` so that they survive it.
+- The loop bench refused a genuine loop at slow and 0.1 mA, whose phase at
+  10 Hz was already -138 degrees behind a dominant pole near 17 Hz. The
+  sweep now starts at 0.01 Hz.
+- The startup bench's disabled operating point at slow_cold failed even
+  in the transient fallback. The bench now runs a short transient with EN
+  low and no load, with the 100 Gohm shunts.
 
 Measurement code
 ----------------
