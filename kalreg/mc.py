@@ -113,15 +113,18 @@ def summary(record):
 
 # RUNNING
 
-def simulate(samples, jobs, out):
+def simulate(samples, jobs, out, only=None):
     for figure in FIGURES:
+        if only and figure.bench not in only:
+            continue
         command = ["signoff", "sim", CONFIG, figure.bench, "--corner", ",".join(CORNERS), "--samples", str(samples),
                    "-j", str(jobs), "--out", str(out / figure.bench)]
         if figure.at:
             command += ["--at", figure.at]
         print("mc:", " ".join(command), flush=True)
         done = subprocess.run(command, cwd=ROOT)
-        if done.returncode != 0:
+        # 1 is a row missed or a sample without a figure, which the report records; 2 and up is an error
+        if done.returncode not in (0, 1):
             raise MismatchError(f"'{' '.join(command)}' exited with {done.returncode}")
 
 
@@ -223,13 +226,15 @@ def main(arguments=None):
     parser.add_argument("--jobs", type=int, default=8)
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "mc")
     parser.add_argument("--report-only", action="store_true", help="read the runs already in --out")
+    parser.add_argument("--only", choices=[figure.bench for figure in FIGURES], action="append",
+                        help="simulate only this bench, and read the others from --out")
     parser.add_argument("--doc", type=Path, default=ROOT / "doc" / "mismatch.rst")
     options = parser.parse_args(arguments)
     if options.samples < 2 or options.jobs < 1:
         parser.error("--samples takes 2 or more and --jobs 1 or more")
     try:
         if not options.report_only:
-            simulate(options.samples, options.jobs, options.out)
+            simulate(options.samples, options.jobs, options.out, options.only)
         records = [collect(options.out / figure.bench, figure, corner) for figure in FIGURES for corner in CORNERS]
         stamp = datetime.now(timezone.utc).strftime("%Y-%m-%d")
         run = f"Run: make mc on commit {commit()}, {stamp}"
