@@ -1,54 +1,26 @@
 # kalreg
 
-kalreg is a capacitor-less LDO hard macro for the 0.9 V core rail of an accelerator tile on IHP SG13G2. It regulates from a 1.14 to 1.32 V supply over 0 to 105 C and holds a 1 to 20 mA load step within 150 mV with only 300 pF of on-chip decoupling. The main loop is a Miller-compensated folded-cascode amplifier driving a PMOS pass array, and an auxiliary loop senses dv/dt at the output and pushes or pulls the pass gate only during fast edges.
+kalreg is a capacitor-less LDO hard macro for the 0.9 V core rail of an accelerator tile on IHP SG13G2. It regulates from a 1.14 to 1.32 V supply over 0 to 105 C and holds a 1 to 20 mA load step within 150 mV with only 300 pF of on-chip decoupling. The main loop is a Miller-compensated amplifier (an NMOS pair folded into PMOS mirrors with a cascoded output and an error-driven class-AB boost) driving a PMOS pass array. An auxiliary loop senses dv/dt at the output and sinks or sources pass-gate current directly, only during fast edges.
 
 ```
  VDD ──────────────┬─────────────────────────────┬──────────────┐
                    │                        ┌────┴─────┐        │
  VREF ─ 10 kΩ ─(−)┌┴──────────┐   PG        │ pass     │        │
-                  │ EA folded ├──────┬──────┤ PMOS     │  VOUT  │
-           VFB ─(+)│ cascode  │      │      │ array    ├────┬───┼── Rwire ── tile load
+                  │ EA, class-├──────┬──────┤ PMOS     │  VOUT  │
+           VFB ─(+)│ AB boost │      │      │ array    ├────┬───┼── Rwire ── tile load
                   └┬──────────┘   Rz─Cc ────┴──┬───────┘    │   │
                    │               │           │ min-current│   │
-                   │  aux: Cs ─ push-pull ─────┤ sink       │   │
-                   │   (senses VOUT, drives PG)│            │   │
+                   │  aux: Cs ─ class-B pair ──┤ sink,      │   │
+                   │   (senses VOUT, drives PG)│ discharge  │   │
  EN ─ bias (beta multiplier + start-up) ───────┘   divider 1:5 (VFB = 5/6 VOUT)
+ VDD, VREF ─ supply monitor ─ holds PG at VDD until VDD is in range
 ```
+
+The drawn core (kalreg_ea, kalreg_miller and kalreg_aux) is placed by `layout/kalreg_core.py` and simulated from its extraction in every bench. The pass array, divider, bias and supply monitor stay schematic.
 
 ## Results
 
-Every figure below is from the schematic (transistors with estimated wire loads, no layout extracted yet) and comes from one run: `bash .ci/run` on a clean clone of commit 52bf978 ("Core gain bench node sets"), which ran `signoff run signoff/kalreg.toml` over the five locked corners and 30 mismatch samples of dc at typical and ended in SIGNOFF OPEN. The model and the extracted core are not built yet, so no figure comes from them.
-
-| Row | Limit | typ | Worst over the corners | Status |
-|---|---|---|---|---|
-| Output after enable (function) | 0.864 to 0.936 V | 0.899 V | 0.893 V (slow_cold) | met |
-| Output, 0.1 to 20 mA | 0.864 to 0.936 V | 0.901 V | 0.899 to 0.903 V | met |
-| Output, 30 mismatch samples at typ | 0.864 to 0.936 V | | 0.892 to 0.907 V | met |
-| Phase margin at 0.1, 2 and 20 mA | at least 45 deg | 76.8 deg | 75.5 deg (fast_cold, 0.1 mA) | met |
-| Undershoot, 1 to 20 mA, 10 ns edges | at most 150 mV | 109.7 mV | 143.1 mV (slow) | met |
-| Overshoot, 20 to 1 mA | at most 150 mV | 157.5 mV | 170.7 mV (slow, fast) | missed at typ, slow and fast |
-| Load regulation at slow | at most 20 mV | | 2.2 mV | met |
-| Quiescent current at typ | at most 150 uA | 108.3 uA | | met |
-| Start-up time, 0.1 and 20 mA | at most 10 us | 5.0 us | 6.2 us (slow_cold) | met |
-| Start-up overshoot | at most 50 mV | 0.3 mV | 2.4 mV (slow) | met |
-| Bias start-up, EN edge and 1 us ramp | at most 5 us | 0.97 us | 1.33 us (slow_cold) | met |
-| Model agreement | at most 20% | | | not built |
-| PSRR at 1 MHz, 20 mA (stretch) | at least 20 dB | 0.3 dB | -0.03 dB (slow) | missed |
-| Output noise, 10 Hz to 1 MHz (stretch) | at most 200 uV | 76.4 uV | 86.6 uV (slow) | met |
-
-The project's own rows hold cases of the design review (doc/design_review.rst).
-
-| Row | Limit | typ | Worst over the corners | Status |
-|---|---|---|---|---|
-| Amplifier gain at PG with the aux connected | at least 60 dB | 70.7 dB | 62.2 dB (fast) | met |
-| Aux current into PG at a 0.4 mV/ns ramp | at most 50 nA | 2.5 nA | 47.1 nA (fast) | met |
-| Output before enable | at most 10 mV | 0.4 mV | 67 mV (fast) | missed at fast |
-| Bounce after each step, share of its depth | at most 33.3% | 0.20% | 0.70% (slow) | met |
-| Recovery to within 1% after each edge | at most 5 us | 4.8 us | 5.49 us (slow_cold) | missed at slow_cold and fast |
-| Output after a 10 us supply ramp, EN high | 0.864 to 0.936 V | 0.901 V | 0.901 to 0.903 V | met |
-| Overshoot during that ramp | at most 50 mV | 0.003 mV | 48.9 mV (fast) | met |
-
-Every unmet row stands in `signoff/pending` with its figure and reason.
+RESULTS_PLACEHOLDER
 
 ## Getting started
 
@@ -64,8 +36,13 @@ bash .ci/run
 | `make typ` | dc, loop, startup and step on the whole regulator at typical |
 | `make corner C=slow_cold` | the same benches at one corner |
 | `make test` | the pytest cases of the measurement code |
-| `make check` | `make test`, then `signoff run` on every configuration in `signoff/` (the README's test command, run by `.ci/run`) |
-| `make layout`, `make pex`, `make mc`, `make model` | not built yet, listed in `signoff/pending` |
+| `make check` | `make test`, `make layout`, `make rules`, then `signoff run` on every configuration in `signoff/` (the README's test command, run by `.ci/run`) |
+| `make layout` | draws the core into build/gds/kalreg_core.gds (never committed) |
+| `make rules` | the project's own measure of LU.b and the wide-line spacing on the drawn core |
+| `make pex` | extracts the core and runs loop, step and step_train at typical on it |
+| `make mc` | 200 mismatch samples of the output, phase margin and aux idle current at typ, slow_cold and fast, written to doc/mismatch.rst |
+| `make crossings` | dc, loop, step, step_train, startup and ramp at four crossings, from benches/crossings.toml |
+| `make model` | not built yet, listed in `signoff/pending` |
 
 ## Sign-off
 
@@ -79,7 +56,8 @@ The project needs `signoff`, the sign-off tool installed on the machine (`signof
 | `benches/` | plain ngspice decks, one for each bench, and the tile load |
 | `kalreg/measure.py` | the measurement code run as each bench's post script |
 | `signoff/` | the locked limits, the project's configuration and the pending list |
-| `tests/` | pytest cases, with their inputs in `tests/cases/` |
-| `doc/` | the design review table and the design failures |
+| `layout/` | the core's layout script, the own rule script and the picture script |
+| `tests/` | pytest cases, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `doc/` | the design review, design failures, crossings, mismatch record and the layout picture |
 
 The IHP models come with the kit. ngspice, the kit and `signoff` are taken from the machine, and `.ci/run` fails at once where one of them is missing.
