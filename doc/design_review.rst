@@ -71,15 +71,14 @@ nothing covers it yet, the column says so, and the item stands in
      - The startup bench loads the output with a resistor (45 ohm for
        20 mA, 9 kohm for 0.1 mA).
      - startup bench, ``vout_before_en_v`` (project row ``startup_before_en``,
-       within 10 mV of ground). At fast the array's leakage through 9 kohm
-       gives 67 mV, which stands in the pending list.
+       within 10 mV of ground), held since the output discharge of D3.
    * - R7
      - The mismatch row names every corner, and CI draws samples only at
        typical.
      - moderate
      - No change in CI. ``make mc`` records 200 samples of dc and loop at
        typ, slow_cold and fast.
-     - Not covered yet: ``make mc`` is not built.
+     - ``make mc``, recorded in doc/mismatch.rst with the run that made it.
    * - S1
      - At fast and 20 mA, just after the step, the loop through Cs, the pair
        and the pass device crosses near 130 MHz with about 22 degrees left,
@@ -104,7 +103,7 @@ nothing covers it yet, the column says so, and the item stands in
        (at most 50 mV, every corner). The monitor bench prints the
        threshold under ``signoff sim``, and ``signoff run`` skips it because
        no row uses it.
-       The overshoot is 48.9 mV at fast, inside the limit by little.
+       With the boost limiter of E4 the overshoot is at most 38.5 mV.
 
 Review of the first whole regulator
 -----------------------------------
