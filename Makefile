@@ -33,8 +33,6 @@ crossings:
 
 layout:
 	@if [ -z "$(PDK_ROOT)" ]; then echo "make layout: PDK_ROOT is not set" >&2; exit 2; fi
-	mkdir -p build/layout
-	for cell in kalreg_core kalreg_ea kalreg_miller kalreg_aux; do grep -v cparasitic cells/$$cell.spice > build/layout/$$cell.spice || exit 1; done
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/kalreg_core.py
 
 pex model:

@@ -42,7 +42,7 @@ SPLIT = {
 
 # Auxiliary loop devices folded to the height of their row
 AUX_SPLIT = {
-    "XMR6": (1, 2), "XMR9": (1, 2), "XMLP": (1, 16), "XMSW": (1, 16),
+    "XMR6": (1, 2), "XMR9": (1, 2), "XMLP": (1, 10), "XMSW": (1, 16),
 }
 
 
@@ -108,6 +108,12 @@ def split_units(devices, split=SPLIT):
             units[unit] = {"kind": device["model"][-4:], "w": device["w"] / count, "l": device["l"], "ng": fingers,
                            "gate": gate, "drain": drain, "source": source}
     return units
+
+
+def missing(block, units, drawn):
+    left = sorted(set(units) - drawn)
+    if left:
+        raise RuntimeError(f"{block.name}: {', '.join(left)} of the schematic not drawn")
 
 
 def width_of(unit):
@@ -293,6 +299,26 @@ class Block:
         self.box("M3", x - span / 2, bottom - 0.2, x + span / 2, top + 0.2, net)
         return x
 
+    def drop(self, net, y, x1, x2, low, high, rows=1, pitch=0.65):
+        """Via stacks from low to high at every point of the row y between x1 and x2 where the
+        levels between them are clear of other nets. Returns how many were placed."""
+        between = METALS[METALS.index(low) + 1:METALS.index(high)]
+        placed = 0
+        x = x1
+        while x <= x2 + 1e-6:
+            reach = 0.2 + (rows - 1) * 0.24
+            pad = dbox(x - 0.2, y - reach, x + 0.2, y + reach)
+            cuts_apart = all(not other.overlaps(shape.enlarged(0.219, 0.219)) or other == shape
+                             for cut, shape in self.cuts(x, y, low, high, rows=rows)
+                             for other in self.drawn_cuts.get(cut, []))
+            if cuts_apart and all(self.clear(metal, pad, net, 0.25) for metal in between + [high]):
+                self.via(x, y, low, high, net, rows=rows)
+                placed += rows
+                x += pitch
+            else:
+                x += 0.05
+        return placed
+
     def gates(self, net, *devices):
         """One Metal1 line at the height of the tallest gate bar, with a stub down to each lower one."""
         line_top = max(device.gate.top for device in devices)
@@ -477,7 +503,8 @@ def draw_ea(layout, devices):
     block = Block(layout, "kalreg_ea")
     units = split_units(devices)
     units["DUML"] = units["DUMR"] = {**units["XM1_1"], "gate": "VSS", "drain": "VSS", "source": "VSS"}
-    width = 62.0
+    drawn = set()
+    width = 67.0
     gap = 1.0
 
     def row(y, x, entries, limit=width - 0.6):
@@ -486,6 +513,7 @@ def draw_ea(layout, devices):
             unit = units[name]
             if x + width_of(unit) > limit:
                 raise RuntimeError(f"kalreg_ea: {name} ends at {x + width_of(unit):.2f} um, past {limit:.2f} um")
+            drawn.add(name)
             placed[name] = block.mos(unit["kind"], x, y, unit["w"], unit["l"], unit["ng"],
                                      unit["gate"], unit["drain"], unit["source"], levels)
             x += width_of(unit) + gap
@@ -518,11 +546,12 @@ def draw_ea(layout, devices):
         heads[name] = sorted(block.shapes_of(pcell, transform, "M1"), key=lambda b: b.left)
 
     # CLASS-AB COMPARATOR AND PULL-DOWN BOOST
-    # XMNA and XMKUA sit between the three XMKDA units. The boost pair XMPDB and XMPDC is at
-    # the top of the NMOS half, next to the OUT track.
-    n3 = row(16.0, 26.5, [
+    # XMNA and XMKUA sit between the three XMKDA units. The stacked diode and the stacked
+    # boost each put their two halves side by side, joined by a Metal2 bar, and the boost ends
+    # next to its cap device XMPDC at the right edge.
+    n3 = row(16.0, 24.0, [
         ("XMKDA_1", (0, 2)), ("XMNA", (1, 2)), ("XMKDA_2", (0, 2)), ("XMKUA", (1, 2)), ("XMKDA_3", (0, 2)),
-        ("XMKDD", (0, 2)), ("XMPDB", (1, 2)), ("XMPDC", (0, 1)),
+        ("XMKDE", (1, 2)), ("XMKDD", (0, 1)), ("XMPDS", (0, 2)), ("XMPDB", (1, 0)), ("XMPDC", (0, 1)),
     ])
 
     # PMOS OUTPUT ROW
@@ -531,7 +560,7 @@ def draw_ea(layout, devices):
     replica_x = 57.5
     p0 = row(27.5, 1.0, [
         ("XMEN", (0, 2)), ("XMPC", (1, 2)), ("XMCU", (0, 1)), ("XMLP", (1, 2)),
-        ("XMPUC", (0, 1)), ("XMPUB", (1, 2)), ("XMKUD", (0, 2)),
+        ("XMPUC", (0, 1)), ("XMPUB", (1, 0)), ("XMPUS", (0, 2)), ("XMKUD", (0, 1)), ("XMKUE", (1, 2)),
     ], limit=replica_x - gap)
     replica = row(27.5, replica_x, [("XMRP", (0, 1))], limit=width - 2.0)["XMRP"]
 
@@ -577,12 +606,17 @@ def draw_ea(layout, devices):
     bus("fa", quad["XM1_1"], 0, quad["XM1_1"].drain.left, quad["XM1_2"].drain.right)
     bus("kd", n3["XMKDA_1"], 0, n3["XMKDA_1"].drain.left, n3["XMKDD"].drain.right)
     bus("VSS", n3["XMKDA_1"], 2, n3["XMKDA_1"].source.left, width - 0.3)
+    bus("kds", n3["XMKDE"], 1, n3["XMKDE"].drain.left, n3["XMKDD"].source.right)
+    bus("kcs", n3["XMPDS"], 0, n3["XMPDS"].drain.left, n3["XMPDB"].source.right)
     bus("kc", n3["XMPDB"], 1, n3["XMPDB"].drain.left, n3["XMPDC"].source.right)
-    block.box("M2", 0.2, 24.2, p0["XMKUD"].source.right, level(p0["XMEN"].base, 2)[1], "VDD")
+    block.box("M2", 0.2, 24.2, p0["XMKUE"].source.right, level(p0["XMEN"].base, 2)[1], "VDD")
     bus("OUT", p0["XMEN"], 0, p0["XMEN"].drain.left, p0["XMPUC"].drain.right)
     bus("kp", p0["XMPUC"], 1, p0["XMPUC"].source.left, p0["XMPUB"].drain.right)
+    bus("kps", p0["XMPUB"], 0, p0["XMPUB"].source.left, p0["XMPUS"].drain.right)
+    bus("kus", p0["XMKUD"], 1, p0["XMKUD"].source.left, p0["XMKUE"].drain.right)
     rs_x = width - 1.5
-    bus("vlimn", replica, 0, middle(n3["XMPDC"].gate) - 0.45, replica.drain.right)
+    vlimn_x = middle(n3["XMPDC"].gate) - 0.15
+    bus("vlimn", replica, 0, min(replica.drain.left, vlimn_x - 0.3), max(replica.drain.right, vlimn_x + 0.3))
     bus("rs", replica, 1, replica.source.left, rs_x + 0.3)
     bus("VDD", p1["XMPU_1"], 2, 0.2, p1["XMKUB_3"].source.right)
     bus("up", p1["XMPU_1"], 1, p1["XMPU_1"].drain.left, p1["XMPU_3"].drain.right)
@@ -622,12 +656,12 @@ def draw_ea(layout, devices):
     gates("INN", quad["XM2_1"], quad["XM2_2"])
     gates("na", n3["XMKDA_1"], n3["XMNA"], n3["XMKDA_2"], n3["XMKUA"], n3["XMKDA_3"])
     diode(n3["XMNA"], "na")
-    gates("kd", n3["XMKDD"], n3["XMPDB"])
+    gates("kd", n3["XMKDE"], n3["XMKDD"], n3["XMPDS"], n3["XMPDB"])
     diode(n3["XMKDD"], "kd")
     gates("vbpc", p0["XMPC"], p0["XMCU"])
     diode(p0["XMPC"], "vbpc")
     gates("vlimp", p0["XMLP"], p0["XMPUC"])
-    gates("ku", p0["XMPUB"], p0["XMKUD"])
+    gates("ku", p0["XMPUB"], p0["XMPUS"], p0["XMKUD"], p0["XMKUE"])
     diode(p0["XMKUD"], "ku")
     gates("fa", p1["XMPU_1"], p1["XMLA"])
     gates("fb", p1["XMKDB"], p1["XMKUB_3"])
@@ -682,7 +716,7 @@ def draw_ea(layout, devices):
 
     # RISERS: OUTPUT MIRRORS
     block.link("up", p0["XMCU"].strips[-1], [("M2", at(p0["XMCU"], "S")), ("M2", at(p1["XMPU_3"], "D"))])
-    nd_x = middle(a["XMN1"].gate) + 0.5
+    nd_x = middle(a["XMN1"].gate) - 0.5
     block.link("nd", nd_x, [("M1", at(a["XMN1"], "G")), ("M4", tracks["nd"]), ("M2", at(p1["XMLB_1"], "D"))])
     ends["nd"].append(nd_x)
     cross("nd", a["XMNC1"].strips[-1], [("M2", at(a["XMNC1"], "D"))])
@@ -702,7 +736,7 @@ def draw_ea(layout, devices):
 
     # RISERS: LIMITER
     cross("vlimn", a["XMLS"].strips[-1], [("M2", at(a["XMLS"], "D"))])
-    cross("vlimn", middle(n3["XMPDC"].gate) - 0.15, [("M1", at(n3["XMPDC"], "G")), ("M2", at(replica, "D"))])
+    cross("vlimn", vlimn_x, [("M1", at(n3["XMPDC"], "G")), ("M2", at(replica, "D"))])
     cross("vlimp", a["XMLM"].strips[-1], [("M2", at(a["XMLM"], "D"))])
     cross("vlimp", p0["XMLP"].strips[1], [("M2", at(p0["XMLP"], "D")), ("M1", at(p0["XMLP"], "G"))])
     block.link("rs", rs_x, [("M2", at(replica, "S")), ("M2", at(p4["XMLC_1"], "D")), ("M2", at(p5["XMLC_2"], "D"))])
@@ -752,13 +786,14 @@ def draw_ea(layout, devices):
         if block.free("M3", x, 1.8, 1.3, "VSS"):
             block.via(x, 0.6, "M1", "M4", "VSS")
             block.via(x, 2.3, "M2", "M4", "VSS")
-        if x < p0["XMKUD"].source.right:
+        if x < p0["XMKUE"].source.right:
             block.via(x, 24.5, "M1", "M2", "VDD")
         if block.free("M3", x, top - 1.4, 0.6, "VDD"):
             block.via(x, top - 1.4, "M1", "M4", "VDD")
         x += 4.0
     block.port("VSS", "M4", 0.0, 0.0, 1.0, 2.6)
     block.port("VDD", "M4", 0.0, top - 2.3, 1.0, top)
+    missing(block, units, drawn)
     return block
 
 
@@ -767,9 +802,12 @@ def draw_ea(layout, devices):
 def draw_aux(layout, devices, top):
     block = Block(layout, "kalreg_aux")
     units = split_units(devices, AUX_SPLIT)
-    width = 95.0
-    limit = width - 2.6  # the supply spines run along the right edge
-    vss_x, vdd_x = width - 0.5, width - 1.6
+    drawn = set()
+    edge = 95.0  # right end of the device rows, the output return spine lies beyond it
+    width = edge + 3.0
+    limit = edge - 2.6  # the supply spines run along the right edge
+    vss_x, vdd_x = edge - 0.5, edge - 1.6
+    spine = (edge + 0.3, width - 0.3)
 
     def row(y, entries):
         placed = {}
@@ -783,6 +821,7 @@ def draw_aux(layout, devices, top):
                 x = entry[2]
             if x + width_of(unit) > limit:
                 raise RuntimeError(f"kalreg_aux: {name} ends at {x + width_of(unit):.2f} um, past {limit:.2f} um")
+            drawn.add(name)
             placed[name] = block.mos(unit["kind"], x, y, unit["w"], unit["l"], unit["ng"],
                                      unit["gate"], unit["drain"], unit["source"], levels)
             x += width_of(unit) + 1.0
@@ -814,12 +853,23 @@ def draw_aux(layout, devices, top):
     p1 = row(well_bottom + 3.2, [("XMR1", (0, 1)), ("XMPN", (0, 1)), ("XMR2", (0, 1))])
     p2 = row(above(p1, 1), [("XMR4", (0, 1)), ("XMTP", (0, 1)), ("XMLP", (0, 1))])
 
+    # OUTPUT ROW POSITIONS
+    # The output row is packed against the spines, and the PMOS row below takes its positions.
+    out_names = ["XMCR", "XMCS", "XMLN", "XMI1N", "XMI2N", "XMDP", "XMXP", "XMGN1", "XMGN2", "XMKN2", "XMKN1", "XMSW"]
+    out_at = {}
+    x = limit - sum(width_of(units[name]) for name in out_names) - (len(out_names) - 1)
+    for name in out_names:
+        out_at[name] = x
+        x += width_of(units[name]) + 1.0
+
     # PMOS MIRRORS AND OUTPUT MIRROR
-    # XMKP stands under the switch, which it feeds, and XMHN under the middle node of the
-    # sink stack.
+    # The inverters stand under their NMOS halves and XMDN under XMDP, so the risers of a net
+    # in the two rows share a column. XMKP stands under the switch, which it feeds, and XMHN
+    # under the middle node of the sink stack.
     p3 = row(above(p2, 2), [
-        ("XMR9", (2, 1), 44.0), ("XMR8", (0, 2)), ("XMCP", (0, 2)),
-        ("XMI1P", (0, 1), 57.9), ("XMI2P", (0, 1)), ("XMDN", (0, 1), 62.0), ("XMXN", (0, 1)),
+        ("XMR9", (2, 1), 42.0), ("XMR8", (0, 2)), ("XMCP", (0, 2)),
+        ("XMI1P", (0, 1), out_at["XMI1N"]), ("XMI2P", (0, 1)),
+        ("XMDN", (0, 1), out_at["XMDP"]), ("XMXN", (0, 1)),
         ("XMHN", (0, 1), 75.5),
         ("XMCC", (0, 1), right_to(limit, "XMKP") - 1.0 - width_of(units["XMGP"]) - 1.0 - width_of(units["XMCC"])),
         ("XMGP", (0, 1)), ("XMKP", (0, 1)),
@@ -829,10 +879,8 @@ def draw_aux(layout, devices, top):
     # OUTPUT ROW
     # The devices on PG are at the top, next to the PG track, with the comparator and the push
     # mirror output to their left.
-    out_names = ["XMCR", "XMCS", "XMLN", "XMI1N", "XMI2N", "XMDP", "XMXP", "XMGN1", "XMGN2", "XMKN2", "XMKN1", "XMSW"]
-    out_x = limit - sum(width_of(units[name]) for name in out_names) - (len(out_names) - 1)
     out_levels = {"XMGN1": (0, 2), "XMGN2": (2, 1), "XMKN1": (2, 0), "XMSW": (0, 2)}
-    out = row(snap(well_top + 6.8), [(name, out_levels.get(name, (0, 1))) + ((out_x,) if index == 0 else ())
+    out = row(snap(well_top + 6.8), [(name, out_levels.get(name, (0, 1))) + ((out_at[name],) if index == 0 else ())
                                      for index, name in enumerate(out_names)])
     if max(d.gate.top for d in out.values()) > top - 3.0:
         raise RuntimeError("kalreg_aux: the output row runs into the VDD strap")
@@ -860,6 +908,14 @@ def draw_aux(layout, devices, top):
     bus("gnx", out["XMGN1"], 2, out["XMGN1"].source.left, out["XMGN2"].drain.right)
     midn = bus("midn", out["XMKN2"], 0, out["XMKN2"].drain.left, out["XMKN1"].source.right)
     pg = bus("PG", out["XMKN1"], 2, out["XMKN1"].drain.left, out["XMSW"].source.right)
+
+    # OUTPUT SUPPLY BARS
+    # XMKN2 and XMKP carry up to 1 mA for tens of ns, so their source bars take the free
+    # level below them as well.
+    sink = out["XMKN2"]
+    sink_bar = block.box("M2", sink.source.left, level(sink.base, 2)[0], sink.source.right, level(sink.base, 1)[1], "VSS")
+    push = p3["XMKP"]
+    push_bar = block.box("M2", push.source.left, level(push.base, 2)[0], vdd_x + 0.4, level(push.base, 1)[1], "VDD")
 
     # GATE LINES
     ib_low = block.gates("IB", n1["XMB"], n1["XMPP"], n1["XMR0"], n1["XMR7"])
@@ -1008,6 +1064,7 @@ def draw_aux(layout, devices, top):
 
     vrp_gap = plates["sp"][0].right + 1.5
     lower, upper = block.mim(side, vrp_gap + 1.5, top - 1.0 - side - 1.2, *devices["XCDRP"]["nodes"][:2])
+    vrp_plate = lower
     # the via clears the lower plates only above them, so a riser takes it down to the track
     vrp_y = plate_floor + 0.3
     block.riser("vrp", [("M4", vrp_y), ("M4", tracks["vrp"])], window=(vrp_gap, vrp_gap))
@@ -1024,6 +1081,29 @@ def draw_aux(layout, devices, top):
         block.track(net, tracks[net], min(xs), max(xs))
     block.port("IB", "M4", width - 0.6, tracks["IB"] - 0.15, width, tracks["IB"] + 0.15)
 
+    # OUTPUT RETURN PATHS
+    # The sink stack returns to the VSS strap through a Metal4 strap over the output row and a
+    # Metal5 spine beyond the row ends. The push mirror reaches the VDD strap through a Metal5
+    # sheet over the switch. The Metal3 spines only hold the rows' standing currents.
+    strap_low, strap_high = sink_bar.bottom, top - 3.0
+    block.box("M4", sink.source.left, strap_low, spine[1], strap_high, "VSS")
+    stacks = block.drop("VSS", sink_bar.center().y, sink.source.left + 0.25, sink.source.right - 0.25, "M2", "M4", rows=2)
+    if stacks < 4:
+        raise RuntimeError(f"kalreg_aux: only {stacks} via stacks reach the output VSS strap")
+    block.via(vss_x, out_vss.center().y, "M3", "M4", "VSS", columns=2)
+    block.box("M5", spine[0], 0.3, spine[1], strap_high, "VSS")
+    spine_x = (spine[0] + spine[1]) / 2
+    columns = int((spine[1] - spine[0] - 0.29) / 0.48) + 1
+    block.via(spine_x, 1.3, "M4", "M5", "VSS", columns=columns, rows=4)
+    block.via(spine_x, (strap_low + strap_high) / 2, "M4", "M5", "VSS", columns=columns, rows=4)
+
+    sheet = (vrp_plate.right + 0.6, spine[0] - 0.6)
+    block.box("M5", sheet[0], push_bar.bottom - 0.3, sheet[1], top - 0.3, "VDD")
+    # the lower row of cuts repeats the spine's own
+    block.via(vdd_x, sum(level(push.base, 1)) / 2 - 0.24, "M2", "M5", "VDD", columns=2, rows=2)
+    block.via((sheet[0] + sheet[1]) / 2, top - 1.15, "M4", "M5", "VDD",
+              columns=int((sheet[1] - sheet[0] - 0.29) / 0.48) + 1, rows=3)
+
     # STRAP VIAS
     # The lower row's sources and the substrate ties join the VSS strap wherever the risers
     # leave room.
@@ -1037,6 +1117,7 @@ def draw_aux(layout, devices, top):
 
     block.port("VSS", "M4", 0.0, 0.0, 1.0, 2.6)
     block.port("VDD", "M4", 0.0, top - 2.3, 1.0, top)
+    missing(block, units, drawn)
     return block
 
 
