@@ -227,3 +227,19 @@ Benches
   transients stopped with "no such plot named noise1", because ngspice
   numbers plots across every analysis of a deck. The noise bench selects
   each density with ``setplot previous`` after its noise run.
+
+Planted faults
+--------------
+
+- The first circuit fault moved Cc's far end to VSS in the schematic of
+  kalreg_core. Once the core was simulated from its extraction, the patch
+  no longer changed the simulated circuit, and the fault run also lost the
+  extracted names of the core's inner nets, so the loop bench's node sets on
+  them stopped ngspice with a syntax error. A fault run names only the nets
+  labelled in the top cell of the layout. The circuit fault now sits in the
+  divider, which stays schematic, and fails output_accuracy on the dc
+  bench, which sets no inner node of the core (0.826 V at typ and slow_cold,
+  0.829 V at fast, from ``signoff sim`` on a patched copy).
+- A second try crossed VREF and VFB at the core's inputs. The output then
+  ran to a rail and the operating point at slow_cold failed to converge,
+  which signoff counts as an error and not as a caught fault.

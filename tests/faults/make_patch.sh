@@ -1,19 +1,19 @@
 #!/usr/bin/env bash
-# Writes tests/faults/miller_to_vss.patch from the present kalreg_core.
+# Writes tests/faults/divider_top_short.patch from the present divider.
 set -euo pipefail
 cd "$(dirname "$0")/../.."
 work=$(mktemp -d)
 trap 'rm -rf "$work"' EXIT
 mkdir -p "$work/a/cells" "$work/b/cells"
-cp cells/kalreg_core.spice "$work/a/cells/"
-sed 's/^XMIL  PG VOUT kalreg_miller$/XMIL  PG VSS kalreg_miller/' cells/kalreg_core.spice > "$work/b/cells/kalreg_core.spice"
-cmp -s "$work/a/cells/kalreg_core.spice" "$work/b/cells/kalreg_core.spice" && { echo "make_patch: the XMIL line was not found" >&2; exit 1; }
+cp cells/kalreg_divider.spice "$work/a/cells/"
+sed 's/^XRT  VOUT VFB VSS rppd w=0.5u l=55u$/XRT  VOUT VFB VSS rppd w=0.5u l=27.5u/' cells/kalreg_divider.spice > "$work/b/cells/kalreg_divider.spice"
+cmp -s "$work/a/cells/kalreg_divider.spice" "$work/b/cells/kalreg_divider.spice" && { echo "make_patch: the XRT line was not found" >&2; exit 1; }
 {
   cat <<'TEXT'
-Deliberate test bug: the Miller network's far end is wired to VSS instead of VOUT.
+Deliberate test bug: the divider's top unit is drawn at half its length.
 This is a planted fault for signoff's fault check and is never applied to the
-product. Cc then loads PG to ground with no pole splitting, so the phase margin
-row must fail.
+product. The tap then sits at 5/5.5 of the output, which regulates near
+0.825 V, so the output accuracy row must fail.
 TEXT
-  (cd "$work" && diff -u --label a/cells/kalreg_core.spice --label b/cells/kalreg_core.spice a/cells/kalreg_core.spice b/cells/kalreg_core.spice || true)
-} > tests/faults/miller_to_vss.patch
+  (cd "$work" && diff -u --label a/cells/kalreg_divider.spice --label b/cells/kalreg_divider.spice a/cells/kalreg_divider.spice b/cells/kalreg_divider.spice || true)
+} > tests/faults/divider_top_short.patch
