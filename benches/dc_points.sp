@@ -1,5 +1,5 @@
 * kalreg dc_points: output at 0.1, 2 and 20 mA from operating points
-.include cells/kalreg.spice
+.include benches/regulator_flat.spice
 .include benches/tile_load.spice
 
 * SUPPLY, REFERENCE, ENABLE
@@ -10,14 +10,13 @@ RREF vrefs vref 10k
 VENS ens 0 {vdd}
 REN ens en 1k
 
-XDUT vdd 0 vref en vout kalreg
 XTILE vout load 0 tile_load
 .param ipoint = 100u
 ILOAD load 0 dc {ipoint}
 RLEAK load 0 1meg
 
 * OPERATING POINT
-.include benches/op_hints.spice
+.include benches/op_hints_open.spice
 
 .control
 set num_threads=1

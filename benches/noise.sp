@@ -1,5 +1,5 @@
 * kalreg noise: output noise density at 0.1 and 20 mA
-.include cells/kalreg.spice
+.include benches/regulator_flat.spice
 .include benches/tile_load.spice
 
 * SUPPLY, REFERENCE, ENABLE
@@ -11,14 +11,13 @@ RREF vrefs vref 10k noisy=0
 VENS ens 0 {vdd}
 REN ens en 1k
 
-XDUT vdd 0 vref en vout kalreg
 XTILE vout load 0 tile_load
 .param inoise = 100u
 ILOAD load 0 dc {inoise}
 RLEAK load 0 1meg
 
 * OPERATING POINT
-.include benches/op_hints.spice
+.include benches/op_hints_open.spice
 
 .control
 set num_threads=1

@@ -1,4 +1,4 @@
-* op_hints_open: the same hints for decks that hold the blocks at the top, opened at PG
+* op_hints_open: node sets and shunts for the operating point of decks that hold the blocks of kalreg at the top
 * gmin and source stepping fail from a cold start on the bias loop and the
 * monitor's latch, and ngspice's transient fallback would then pick the state.
 * The 100 Gohm shunts give the rppd chains' inner nodes a path during gmin

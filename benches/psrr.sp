@@ -1,5 +1,5 @@
 * kalreg psrr: supply rejection at 20 mA
-.include cells/kalreg.spice
+.include benches/regulator_flat.spice
 .include benches/tile_load.spice
 
 * SUPPLY, REFERENCE, ENABLE
@@ -10,13 +10,12 @@ RREF vrefs vref 10k
 VENS ens 0 {vdd}
 REN ens en 1k
 
-XDUT vdd 0 vref en vout kalreg
 XTILE vout load 0 tile_load
 ILOAD load 0 dc 20m
 RLEAK load 0 1meg
 
 * OPERATING POINT
-.include benches/op_hints.spice
+.include benches/op_hints_open.spice
 
 .control
 set num_threads=1

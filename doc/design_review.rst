@@ -165,8 +165,10 @@ which gave E1 to E4.
        a different one (VOUT 0.896 V against 0.901 V).
      - moderate
      - Node sets for the bias loop, the monitor and the amplifier, and
-       1 Tohm shunts so that gmin stepping converges
-       (``benches/op_hints.spice``).
+       100 Gohm shunts so that gmin stepping converges
+       (``benches/op_hints_open.spice``). The benches that use them hold
+       the blocks in the deck, so the node sets also reach the extracted
+       core.
      - The run logs of loop, psrr and noise hold no transient operating
        point at any corner.
    * - D7

@@ -223,6 +223,17 @@ Measurement code
 Benches
 -------
 
+- Once the core was simulated from its extraction, psrr, noise and
+  dc_points stopped with ".nodeset syntax error" at every corner. signoff
+  renames a node set on an inner net of the drawn core only one instance
+  below the deck (``xcore.xea.fa`` becomes ``xcore.xea_fa``), and these
+  benches reached the core through an instance of kalreg
+  (``xdut.xcore.xea.fa``). The stretch rows they feed gate nothing, so the
+  whole run still ended OPEN. They now hold the blocks in the deck
+  (benches/regulator_flat.spice, which a test compares with the kalreg
+  subcircuit), as loop does. At typ, psrr gives -0.34 dB and noise 74.4 and
+  68.3 uVrms at 0.1 and 20 mA on the extracted core.
+
 - A trial deck with two noise runs after an operating point and two
   transients stopped with "no such plot named noise1", because ngspice
   numbers plots across every analysis of a deck. The noise bench selects

@@ -377,3 +377,17 @@ def test_reader_on_ngspice_output(tmp_path):
     expected = 1 / (1 + 1j * 2 * np.pi * ac.get("frequency") * 1e-9)
     assert np.abs(ac.get("b") - expected).max() < 1e-9
     assert np.abs(ac_ascii.get("b") - expected).max() < 1e-9
+
+
+def test_flat_regulator_matches_the_top_level():
+    def instances(text, start=None):
+        lines = text.splitlines()
+        if start:
+            lines = lines[next(i for i, line in enumerate(lines) if line.startswith(start)) + 1:]
+            lines = lines[:next(i for i, line in enumerate(lines) if line.startswith(".ends"))]
+        return [line.split() for line in lines if line.startswith("X")]
+
+    top = instances((ROOT / "cells/kalreg.spice").read_text(), ".subckt kalreg ")
+    flat = instances((ROOT / "benches/regulator_flat.spice").read_text())
+    rename = {"VDD": "vdd", "VSS": "0", "VREF": "vref", "EN": "en", "VOUT": "vout"}
+    assert [[rename.get(word, word.lower()) for word in line] for line in top] == [[word.lower() for word in line] for line in flat]
