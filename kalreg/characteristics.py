@@ -79,15 +79,21 @@ def spec_rows(path, corners):
 
 def read_corners(path):
     corners = {}
-    for entry in read_toml(path).get("corner", []):
+    for index, entry in enumerate(read_toml(path).get("corner", []), 1):
+        if not entry.get("name"):
+            raise TableError(f"{path}: [[corner]] {index} has no name")
         corners[entry["name"]] = entry
     if not corners:
         raise TableError(f"{path} has no [[corner]]")
     return corners
 
 
-def read_values(path, corners):
-    """{row name: [Value]} from the values.csv of a signoff run."""
+def drawn_cells(path):
+    return [entry["name"] for entry in read_toml(path).get("cell", []) if entry.get("layout")]
+
+
+def read_values(path, corners, netlists=NETLISTS):
+    """{row name: [Value]} from the values.csv of a signoff run, with the netlist words put as netlists says."""
     try:
         text = Path(path).read_text()
     except OSError as error:
@@ -96,8 +102,6 @@ def read_values(path, corners):
     if not lines or lines[0] != COLUMNS:
         raise TableError(f"{path}: the first line must be the columns {','.join(COLUMNS)}")
 
-    # Longest names first, because slow is also the start of slow_cold.
-    names = sorted(corners, key=len, reverse=True)
     found = {}
     for number, line in enumerate(lines[1:], 2):
         if not line:
@@ -111,12 +115,12 @@ def read_values(path, corners):
             raise TableError(f"{path} line {number}: value '{value[:30]}' of {row} is not a number") from None
         if not math.isfinite(value):
             raise TableError(f"{path} line {number}: value of {row} is {value}")
-        corner = next((name for name in names if where == name or where.startswith((name + " ", name + ","))), None)
+        corner = next((name for name in corners if where == name or where.startswith((name + " ", name + ","))), None)
         if corner is None:
             raise TableError(f"{path} line {number}: '{where[:40]}' starts with no corner of {', '.join(corners)}")
-        if netlist not in NETLISTS:
-            raise TableError(f"{path} line {number}: netlist '{netlist[:30]}' is none of {', '.join(NETLISTS)}")
-        found.setdefault(row, []).append(Value(value, corner, where, NETLISTS[netlist]))
+        if netlist not in netlists:
+            raise TableError(f"{path} line {number}: netlist '{netlist[:30]}' is none of {', '.join(netlists)}")
+        found.setdefault(row, []).append(Value(value, corner, where, netlists[netlist]))
     return found
 
 
@@ -195,6 +199,10 @@ def table(rows):
 def write(path, run, command, corners, specification, project):
     described = ", ".join(f"{name} ({entry.get('process', '?')}, {entry.get('vdd', '?')} V, {entry.get('temp', '?')} C)"
                           for name, entry in corners.items())
+    core = []
+    if any(value.netlist == "extracted core" for row in specification + project for value in row.values):
+        core = ["Extracted core means that kalreg_core was simulated from its extraction, and the other cells",
+                "from their schematics.", ""]
     lines = [
         f".. Generated from run {run} by",
         f"   {command}",
@@ -209,6 +217,7 @@ def write(path, run, command, corners, specification, project):
         "is given with the limit, and the last column tells which netlist the figure was simulated on.",
         "Stretch rows are printed and gate nothing.",
         "",
+        *core,
         "Specification",
         "-------------",
         "",
@@ -243,6 +252,7 @@ def main(arguments=None):
     parser.add_argument("--run", required=True, help="name of the run, written into the file")
     parser.add_argument("--limits", type=Path, default=Path("signoff/kalreg.limits.toml"))
     parser.add_argument("--config", type=Path, default=Path("signoff/kalreg.toml"))
+    parser.add_argument("--schematic", action="store_true", help="the run was made with signoff sim --schematic")
     options = parser.parse_args(arguments)
     command = " ".join(["python3 -m kalreg.characteristics", shlex.join(arguments)])
 
@@ -251,7 +261,14 @@ def main(arguments=None):
         specification = spec_rows(options.limits, corners)
         project = spec_rows(options.config, corners)
         rows = {row.name: row for row in specification + project}
-        values = read_values(options.values, corners)
+        if len(rows) < len(specification) + len(project):
+            raise TableError(f"{options.limits} and {options.config} name a row twice")
+        # signoff writes schematic for a row whenever one cell of its bench has no layout, and the pass
+        # array, divider, bias and monitor never have one. Only a --schematic run leaves the core undrawn.
+        netlists = dict(NETLISTS)
+        if drawn_cells(options.config) and not options.schematic:
+            netlists["schematic"] = "extracted core"
+        values = read_values(options.values, corners, netlists)
         unknown = [name for name in values if name not in rows]
         if unknown:
             raise TableError(f"{options.values}: rows {', '.join(unknown)} are in neither {options.limits} nor {options.config}")

@@ -62,10 +62,10 @@ def new_figure(rows=1, columns=1, **options):
     return figure, figure.subplots(rows, columns, **options)
 
 
-def _decibels(values, path):
+def _decibels(values, where):
     magnitude = np.abs(values)
     if np.any(magnitude == 0):
-        raise CurveError(f"{path}: the response is zero somewhere, so it has no value in dB")
+        raise CurveError(f"{where}: the response is zero somewhere, so it has no value in dB")
     return 20 * np.log10(magnitude)
 
 
@@ -83,7 +83,7 @@ def load_step(root, corners):
         if len(falls) == 0:
             raise CurveError(f"step at {corner}: iload does not fall after it rises")
         for axis, edge in zip(axes, (rises[0], falls[0])):
-            inside = (time >= edge - 1e-6) & (time <= edge + 4e-6)
+            inside = (time >= edge - 0.5e-6) & (time <= edge + 2.5e-6)
             if np.count_nonzero(inside) < 2:
                 raise CurveError(f"step at {corner}: too few points around the edge at {edge * 1e6:.3g} us")
             axis.plot((time[inside] - edge) * 1e6, vout[inside], linewidth=0.9, label=corner)

@@ -47,10 +47,10 @@ def test_header_names_command_and_run(table):
 def test_minimum_typical_maximum_and_worst(table):
     found = rows(table)
     assert found["undershoot"] == ["Undershoot, 1 to 20 mA step with 10 ns edges", "at most 150 mV",
-                                   "80", "92.5", "131", "slow_cold", "schematic"]
+                                   "80", "92.5", "131", "slow_cold", "extracted core"]
     assert found["phase_margin"][1:] == ["at least 45 deg", "47.5", "58.25 (iload=20m) to 71.5 (iload=100u)", "71.5",
                                          "slow_cold iload=20m", "extracted"]
-    assert found["output_accuracy"][1:] == ["0.864 to 0.936 V", "0.868", "0.9", "0.93", "slow_cold", "schematic"]
+    assert found["output_accuracy"][1:] == ["0.864 to 0.936 V", "0.868", "0.9", "0.93", "slow_cold", "extracted core"]
     assert found["output_accuracy_mismatch"][3:6] == ["0.897 to 0.905 (2 samples)", "0.905", "typ sample 10002"]
     assert found["step_recovery"][3] == "0.3 to 0.42"
 
@@ -70,6 +70,14 @@ def test_every_row_is_listed(table):
     for path in ("signoff/kalreg.limits.toml", "signoff/kalreg.toml"):
         for row in characteristics.spec_rows(ROOT / path, corners):
             assert (f"{row.name} (stretch)" if row.stretch else row.name) in found
+
+
+def test_schematic_run_keeps_its_word(tmp_path):
+    out = tmp_path / "characteristics.rst"
+    assert run(CASES / "values.csv", out, "--schematic").returncode == 0
+    found = rows(out.read_text())
+    assert found["undershoot"][-1] == "schematic"
+    assert found["phase_margin"][-1] == "extracted"
 
 
 def test_malformed_line_fails(tmp_path):
