@@ -4,7 +4,7 @@ CORNERS := $(shell python3 -c "import tomllib; print(*(c['name'] for c in tomlli
 BENCHES := dc loop startup step
 SIM     := signoff sim $(CONFIG)
 
-.PHONY: typ corner test check layout rules pex mc crossings model
+.PHONY: typ corner test check layout rules pex mc crossings model sweeps
 
 typ:
 	@for bench in $(BENCHES); do $(SIM) $$bench --corner typ --samples 0 || exit 1; done
@@ -42,5 +42,19 @@ pex: layout
 	signoff extract signoff/kalreg_core.toml kalreg_core
 	signoff sim $(CONFIG) loop step step_train --corner typ -j $(JOBS) --out build/pex
 
+FROM   := 1m
+TO     := 20m
+EDGE   := 10n
+CORNER := typ
+
+MODEL := python3 -m kalreg.model predict --corner $(CORNER) --from $(FROM) --to $(TO) --edge $(EDGE)
+
 model:
-	@echo "make $@: not built yet; the part is listed in signoff/pending" >&2; exit 2
+	@$(MODEL) --check
+	@$(MAKE) -s layout
+	signoff extract signoff/kalreg_core.toml kalreg_core
+	$(MODEL) --jobs 4
+
+sweeps: layout
+	signoff extract signoff/kalreg_core.toml kalreg_core
+	python3 -m kalreg.model sweep --corner typ --run "make sweeps at typ on commit $$(git rev-parse --short HEAD)" --jobs 4

@@ -1052,7 +1052,7 @@ def draw_aux(layout, devices, top):
     for name, x in (("XCSN", 0.0), ("XCSP", sense + 3.2)):
         net, plate_net = devices[name]["nodes"][:2]
         plates[plate_net] = block.mim(sense, x, sense_y, net, plate_net)
-    for net, x in (("sn", 20.0), ("sp", plates["sp"][0].left + 16.0)):
+    for net, x in (("sn", plates["sn"][0].left + min(20.0, sense - 2.4)), ("sp", plates["sp"][0].left + 16.0)):
         block.via(x, tracks[net], "M4", "M5", net)
         spans[net].append(x)
     vout_x = plates["sn"][0].right + 1.0

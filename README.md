@@ -42,7 +42,8 @@ bash .ci/run
 | `make pex` | extracts the core and runs loop, step and step_train at typical on it |
 | `make mc` | 200 mismatch samples of the output, phase margin and aux idle current at typ, slow_cold and fast, written to doc/mismatch.rst |
 | `make crossings` | dc, loop, step, step_train, startup and ramp at four crossings, from benches/crossings.toml |
-| `make model` | not built yet, listed in `signoff/pending` |
+| `make model FROM=1m TO=20m EDGE=10n CORNER=slow` | the Python model's predictions at one corner (undershoot, overshoot, recovery, phase margins, error budget, output noise), from block runs made at that corner on the extracted core |
+| `make sweeps` | the model's sweeps for the datasheet (undershoot against edge time and the aux's time constant and slope gain, phase margin against load), written to doc/model_sweeps.png |
 
 ## Sign-off
 
@@ -55,6 +56,7 @@ The project needs `signoff`, the sign-off tool installed on the machine (`signof
 | `cells/` | one hand-written SPICE subcircuit for each block, and the top level `kalreg` |
 | `benches/` | plain ngspice decks, one for each bench, and the tile load |
 | `kalreg/measure.py` | the measurement code run as each bench's post script |
+| `kalreg/model.py`, `kalreg/blocks.py` | the Python model and the block runs that give its figures |
 | `signoff/` | the locked limits, the project's configuration and the pending list |
 | `layout/` | the core's layout script, the own rule script and the picture script |
 | `tests/` | pytest cases, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
