@@ -26,6 +26,7 @@ class Row:
     stretch: bool
     corners: list
     values: list = field(default_factory=list)
+    bench: str = ""
 
     def margin(self, value):
         """Distance inside the nearer limit, negative outside it."""
@@ -73,7 +74,8 @@ def spec_rows(path, corners):
             raise TableError(f"{path}: row {name} has neither min nor max")
         # Mismatch rows without corners of their own run at the typical corner alone, as signoff runs them.
         wanted = entry.get("corners") or (["typ"] if entry.get("samples") else list(corners))
-        rows.append(Row(name, entry.get("about", ""), entry.get("unit", ""), low, high, bool(entry.get("stretch")), wanted))
+        rows.append(Row(name, entry.get("about", ""), entry.get("unit", ""), low, high, bool(entry.get("stretch")), wanted,
+                        bench=str(entry.get("figure", "")).split(".")[0]))
     return rows
 
 
@@ -166,6 +168,8 @@ def summary(row):
     values = row.values
     worst = min(values, key=lambda value: row.margin(value.number))
     netlists = ", ".join(dict.fromkeys(value.netlist for value in values))
+    if row.bench == "model":
+        netlists = f"model, from block runs on the {netlists}"
     return {
         "minimum": number(min(value.number for value in values)),
         "typical": typical(values),

@@ -59,7 +59,7 @@ REQUIRED = {
     "corner": (), "vdd": (), "temp": (), "passives": ("rz_ohm", "cc_f", "sense_f", "decap_f"),
     "tile": ("rail_ohm", "wire_f"), "divider": ("ratio", "current_a"),
     "pass": ("pg_v", "vout_v", "current_a", "gates_v", "cgg_f", "cgd_f", "cdd_f"),
-    "core": ("error_v", "pg_v", "current_a", "gates_v", "fold_pole_hz", "pg_cap_f"),
+    "core": ("error_v", "pg_v", "current_a", "gates_v", "fold_pole_hz", "pg_cap_f", "gm_s", "go_s"),
     "aux": ("sink", "push"), "offset": ("pairs", "gm_input", "avt", "beta", "divider_sigma"),
     "noise": ("frequency", "amplifier_v", "divider_v"), "drift": ("supply", "temperature"),
 }
@@ -148,9 +148,9 @@ class Plant:
         step = 1e-3
         gm_pass = -(self.delivered(gate + step, vout) - self.delivered(gate - step, vout)) / (2 * step)
         gds_pass = -(self.delivered(gate, vout + step) - self.delivered(gate, vout - step)) / (2 * step)
-        error = self.ratio * vout - VREF
-        gm_core = (self.driven(gate, error + 0.5e-3) - self.driven(gate, error - 0.5e-3)) / 1e-3
-        go_core = -(self.driven(gate + step, error) - self.driven(gate - step, error)) / (2 * step)
+        core = self.figures["core"]
+        gm_core = self.by_gate(self.core_gates, core["gm_s"], gate)
+        go_core = self.by_gate(self.core_gates, core["go_s"], gate)
         return {"gate": gate, "vout": vout, "gm_pass": gm_pass, "gds_pass": gds_pass,
                 "gm_core": gm_core, "go_core": go_core, "fold_pole": self.fold_pole(gate)}
 
@@ -503,9 +503,13 @@ def gather(header, netlist, folder, corner, progress=blocks.report, jobs=4, othe
          lambda: blocks.noise(runner, here, points[2][0], points[2][1])], jobs)
     responses, sink, push, noise = second
 
-    fold, pg_cap = [], []
+    # small-signal figures come from the AC runs at each load, because the DC table's PG steps
+    # are too coarse for a derivative
+    fold, pg_cap, transconductance, conductance = [], [], [], []
     for response in responses:
         frequency, gm = response["frequency"], response["gm"]
+        transconductance.append(float(np.real(gm[0])))
+        conductance.append(float(np.real(response["ypg"][0])))
         try:
             fold.append(bandwidth(frequency, gm)[1])
         except MeasureError as error:
@@ -530,7 +534,7 @@ def gather(header, netlist, folder, corner, progress=blocks.report, jobs=4, othe
                  **{name: [entry[name] for entry in caps] for name in ("cgg_f", "cgd_f", "cdd_f")}},
         "core": {"error_v": cores[0]["error_v"].tolist(), "pg_v": cores[0]["pg_v"].tolist(),
                  "current_a": cores[0]["current_a"].tolist(), "gates_v": corner_gates,
-                 "fold_pole_hz": fold, "pg_cap_f": pg_cap},
+                 "fold_pole_hz": fold, "pg_cap_f": pg_cap, "gm_s": transconductance, "go_s": conductance},
         "aux": {"sink": aux_figures(*sink, passive["cc_f"], passive["rz_ohm"], "sink", passive["sense_f"][0]),
                 "push": aux_figures(*push, passive["cc_f"], passive["rz_ohm"], "push", passive["sense_f"][1])},
         "offset": {"pairs": offset_pairs, "gm_input": gm_input, "avt": avt, "beta": beta,
