@@ -254,3 +254,32 @@ Planted faults
 - A second try crossed VREF and VFB at the core's inputs. The output then
   ran to a rail and the operating point at slow_cold failed to converge,
   which signoff counts as an error and not as a caught fault.
+
+Model
+-----
+
+- The first aux model sensed the output's slope through one lag with a
+  threshold. Fitted to the ramps, its lag came out near 10 ns, so it fired
+  early and softly on the load step and never rang. Its undershoot at typ
+  was 95.9 mV against 122.1 mV from the transistors, 21.5% apart, and the
+  agreement row allows 20%. The transistors fire about 6 ns into the edge,
+  slam PG down and ring for two cycles. The aux model now follows the
+  circuit: the sense capacitor drives a common-gate input whose current
+  grows exponentially with the dip of its source, the excess over the clamp
+  charges the output gate, and the output conducts once that charge passes
+  a threshold. Fitted to the same ramps, it gives 114.8 mV at typ (6.0%),
+  and its first ring cycle lands on the transistors' (model bench at typ).
+- The amplifier's output conductance was first taken as a derivative of
+  the DC table of PG current, whose PG points lie about 50 mV apart. At
+  slow and fast the derivative came out negative, and the modelled loop
+  gain started near -175 deg. The small-signal figures now come from the
+  AC runs at each load.
+- Times that the step was sampled at held one point twice, where two
+  sampling windows met. The edge finder of the step measure then took a
+  sample in the middle of a 32 ns edge as the last flat one before it, and
+  the sweep against edge time stopped. The time grid is rounded before
+  duplicates are dropped.
+- The layout script placed the via of the sink sense node at a fixed 20 um
+  into its plate. A sense capacitor drawn smaller than 20 um left that node
+  unconnected and failed LVS, so the planted half-area fault could not be
+  extracted. The via now sits inside the plate for any size.

@@ -2,6 +2,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -44,15 +45,22 @@ class Runner:
 
     def __post_init__(self):
         self.folder.mkdir(parents=True, exist_ok=True)
+        self.lock = threading.Lock()
+        self.ready = set()
 
     def place(self, condition):
         """The folder of one condition's runs, with the kit's compiled models loaded by its .spiceinit."""
         folder = self.folder / condition.name
-        folder.mkdir(parents=True, exist_ok=True)
-        kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
-        lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
-        lines += [f"osdi {kit / name}" for name in OSDI]
-        (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+        # Runs of one condition start together from several threads, and one of them must never
+        # read a .spiceinit that another is still writing, so it is written once, under the lock.
+        with self.lock:
+            if folder not in self.ready:
+                folder.mkdir(parents=True, exist_ok=True)
+                kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+                lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
+                lines += [f"osdi {kit / name}" for name in OSDI]
+                (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+                self.ready.add(folder)
         return folder
 
     def header_for(self, condition):

@@ -473,9 +473,9 @@ def divider_sigma(sheet):
     return (1 - ratio) * math.hypot(sigma(top[0]), chain)
 
 
-def gather(header, netlist, folder, corner, progress=blocks.report, jobs=4, other=None):
+def gather(header, netlist, folder, corner, progress=blocks.report, jobs=4, runner=None):
     """Every block figure of the model at one corner, from block runs made now."""
-    runner = blocks.Runner(header, Path(netlist), Path(folder), progress)
+    runner = runner or blocks.Runner(header, Path(netlist), Path(folder), progress)
     here = blocks.Condition(corner["name"], float(corner["vdd"]), float(corner["temp"]))
     supply = blocks.Condition("other_supply", blocks.SUPPLIES[0] if here.vdd > 1.2 else blocks.SUPPLIES[1], here.temp)
     heat = blocks.Condition("other_temperature", here.vdd, blocks.TEMPERATURES[0] if here.temp > 50 else blocks.TEMPERATURES[1])
@@ -640,7 +640,7 @@ def command_predict(options):
 
 
 def command_bench(options):
-    """The model bench under signoff: block runs, the model's step and the transistor step at one corner."""
+    """The model bench under signoff: block runs and the model's figures at one corner, and at typ the transistor step."""
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER"):
         if not os.environ.get(name):
             raise ModelError(f"{name} is not set; the bench runs under signoff")
@@ -652,24 +652,30 @@ def command_bench(options):
     here = blocks.Condition(corner["name"], corner["vdd"], corner["temp"])
     start, stop, edge = 1e-3, 20e-3, 10e-9
 
-    results = blocks.parallel([
-        lambda: blocks.regulator_step(runner, here, start, stop, edge),
-        lambda: gather(header, os.environ["SIGNOFF_NETLIST"], folder, corner, jobs=3)], 2)
-    (time, vout, current), figures = results
+    # The agreement row holds at typ alone, and the step bench gives the transistors' undershoot at
+    # every corner, so the transistor step runs here only at typ.
+    compare = corner["name"] == "typ"
+    jobs = [lambda: gather(header, os.environ["SIGNOFF_NETLIST"], folder, corner, jobs=3, runner=runner)]
+    if compare:
+        jobs.append(lambda: blocks.regulator_step(runner, here, start, stop, edge))
+    results = blocks.parallel(jobs, 2)
+    figures = results[0]
     (folder / "figures.json").write_text(json.dumps(figures))
-    try:
-        spice = droop(time, vout, current)
-    except MeasureError as error:
-        raise ModelError(f"transistor step: {error}") from None
     plant = Plant(figures)
     model = plant.step_figures(start, stop, edge)
-    agreement = abs(model["undershoot_mv"] - spice["undershoot_mv"]) / spice["undershoot_mv"] * 100
+    if compare:
+        try:
+            spice = droop(*results[1])
+        except MeasureError as error:
+            raise ModelError(f"transistor step: {error}") from None
+        agreement = abs(model["undershoot_mv"] - spice["undershoot_mv"]) / spice["undershoot_mv"] * 100
     aux = figures["aux"]
     print(f"undershoot_model_mv = {model['undershoot_mv']:.4g}")
-    print(f"undershoot_spice_mv = {spice['undershoot_mv']:.4g}")
-    print(f"agreement_pct = {agreement:.4g}")
     print(f"overshoot_model_mv = {model['overshoot_mv']:.4g}")
-    print(f"overshoot_spice_mv = {spice['overshoot_mv']:.4g}")
+    if compare:
+        print(f"undershoot_spice_mv = {spice['undershoot_mv']:.4g}")
+        print(f"overshoot_spice_mv = {spice['overshoot_mv']:.4g}")
+        print(f"agreement_pct = {agreement:.4g}")
     print(f"recovery_model_us = {model['recovery_us']:.4g}")
     print(f"aux_sink_gain_pf = {aux['sink']['gain_pf']:.4g}")
     print(f"aux_push_gain_pf = {aux['push']['gain_pf']:.4g}")

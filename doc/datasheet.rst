@@ -1,0 +1,246 @@
+kalreg datasheet
+================
+
+kalreg is a capacitor-less low-dropout regulator hard macro for the 0.9 V
+core rail of an accelerator tile on IHP SG13G2. It regulates from a 1.14 to
+1.32 V supply over 0 to 105 C and holds a 1 to 20 mA load step with 10 ns
+edges within 150 mV, with only the tile's 300 pF of on-chip decoupling on
+its output.
+
+Two loops share the pass gate (PG). The main loop is a Miller-compensated
+two-stage amplifier: an NMOS input pair folded into PMOS mirrors with a
+cascoded output and an error-driven class-AB boost, driving a PMOS pass
+array through Rz and Cc. The auxiliary loop senses the output's slope
+through a small capacitor on each side and sinks or pushes PG current
+directly, only during fast edges. It is idle at rest, so it costs neither
+quiescent current nor DC accuracy.
+
+Block diagram
+-------------
+
+::
+
+   VDD ──────────────┬─────────────────────────────┬──────────────┐
+                     │                        ┌────┴─────┐        │
+   VREF ─ 10 kΩ ─(−)┌┴──────────┐   PG        │ pass     │        │
+                    │ EA, class-├──────┬──────┤ PMOS     │  VOUT  │
+             VFB ─(+)│ AB boost │      │      │ array    ├────┬───┼── Rwire ── tile load
+                    └┬──────────┘   Rz─Cc ────┴──┬───────┘    │   │
+                     │               │           │ min-current│   │
+                     │  aux: Cs ─ class-B pair ──┤ sink,      │   │
+                     │   (senses VOUT, drives PG)│ discharge  │   │
+   EN ─ bias (beta multiplier + start-up) ───────┘   divider 1:5 (VFB = 5/6 VOUT)
+   VDD, VREF ─ supply monitor ─ holds PG at VDD until VDD is in range
+
+The drawn core holds the amplifier (kalreg_ea), the Miller network
+(kalreg_miller) and the aux loop (kalreg_aux). The pass array
+(kalreg_pass), the divider, the bias and the supply monitor are schematic
+blocks of the same macro.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDD
+     - supply
+     - 1.14 to 1.32 V
+   * - VSS
+     - ground
+     - substrate and return
+   * - VREF
+     - input
+     - 0.75 V reference, from a source of up to 10 kOhm; draws no DC current
+   * - EN
+     - input
+     - static CMOS level referred to VDD; high enables the regulator
+   * - VOUT
+     - output
+     - 0.9 V regulated output; discharged to VSS while EN is low
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Minimum
+     - Typical
+     - Maximum
+   * - Supply VDD (V)
+     - 1.14
+     - 1.2
+     - 1.32
+   * - Temperature (C)
+     - 0
+     - 27
+     - 105
+   * - Load current (mA)
+     - 0
+     -
+     - 20
+   * - Load edge, 1 to 20 mA (ns)
+     - 10
+     -
+     -
+   * - Output decoupling (pF, cap_cmim on the tile)
+     -
+     - 300
+     -
+   * - Tile rail to the load point
+     -
+     - 0.25 Ohm and 20 pF
+     -
+
+With EN low the bias stops, PG is held at VDD, VOUT is discharged through
+about 300 Ohm and the supply draws leakage only. The supply monitor holds
+PG at VDD until the supply passes about 1.04 V, so a supply ramp with EN
+tied high does not overshoot the output.
+
+Electrical characteristics
+--------------------------
+
+The table below holds every row of the specification and every project
+row, from the named sign-off run at the five corners. Rows that name fewer
+corners in the specification (load regulation at slow, quiescent current
+at typ) are still listed at every corner that the run simulated. Figures of
+the whole regulator come from the extracted core with the other blocks as
+schematics. Rows whose figure comes from the model say so.
+
+.. include:: characteristics.rst
+
+PSRR is a stretch row and is not met. With no supply-rejection path, PG
+does not follow VDD, and the pass device passes supply ripple almost
+unattenuated at 1 MHz.
+
+The model against the transistors
+---------------------------------
+
+The Python model (``kalreg/model.py``) takes every figure from block runs
+that its bench makes at the same corner on the extracted core: the pass
+array's current table and capacitances, the core's current into PG
+against input error and PG, its transconductance, output conductance,
+fold pole and PG capacitance, the aux's response to output ramps, Cc, Rz,
+the sense capacitors and the decoupling as valued at the corner, the
+amplifier's matched pairs with the kit's mismatch coefficients, and the
+.noise densities of the amplifier and the divider. The step is integrated
+in time with the aux loop, the amplifier's slew and the pass array's
+large-signal current. The transistor step runs in the same bench.
+
+.. include:: model_figures.rst
+
+The model reproduces the first cycle of the ring on the rising edge, when
+the aux fires about 6 ns into the edge, drives PG below its new level and
+lets go. It rings less on the second cycle, so its undershoot reads low by
+6% at typ. The locked agreement row allows 20%.
+
+Curves
+------
+
+Every curve below is drawn by a committed script from the named run, and
+says so in its footer.
+
+.. image:: load_step.png
+
+.. image:: loop.png
+
+.. image:: psrr.png
+
+.. image:: noise.png
+
+.. image:: output_load.png
+
+The sweeps below are too long for transistors and come from the model at
+typ (``make sweeps`` at typ on commit 47699fe). Undershoot is lowest near
+18 ns edges. Faster edges
+beat the aux's firing delay of about 4 ns. Slower edges keep the output's
+slope near the aux's threshold, so the main loop carries the step and the
+undershoot reaches about 147 mV at 100 ns, which no transistor run has yet
+checked. The aux's time constant and slope gain each move the undershoot
+by less than 10 mV over a factor of two either way. Below half the slope
+gain, the undershoot rises quickly. The phase margin falls to about 57 deg
+with no load, where only the 50 uA minimum-current sink keeps the pass
+device's gm up.
+
+.. image:: model_sweeps.png
+
+Design choices
+--------------
+
+Values at typ in this section come from the model bench's block runs in the
+sign-off run named in the characteristics table, on the extracted core.
+
+- Device flavour. Every device is sg13_lv. The 3.3 V devices need more
+  gate voltage than a 1.14 V supply leaves.
+- Input-pair polarity. The pair is NMOS, because a PMOS pair at 0.75 V
+  needs a supply above about 1.35 V. It runs in weak inversion with source
+  degeneration, 2 x 20 um by 2 um, for offset and headroom.
+- Amplifier topology. The pair folds into PMOS mirrors of gain 1.5 into a
+  cascoded output, because a textbook folded cascode drops out when PG must
+  sit 0.125 V below VDD at fast and no load. An error-driven class-AB boost
+  adds up to about 6 uA at PG for errors of tens of mV, and a replica of
+  the pass current at 1/128 limits the boost at light load.
+- Cc and Rz. Cc is two 5 pF cap_cmim plates (10.0 pF at typ), which puts
+  the main loop's unity gain near 0.5 MHz. Rz is one rppd of 2 um by 6 um
+  (810 Ohm at typ, 730 to 900 Ohm over the corners), above 1/gm of the pass
+  device at 0.1 mA and 105 C, and it damps the ring after a load step.
+- Sense capacitors and time constant. Each aux half senses through a 1 pF
+  cap_cmim (1.02 pF at typ) into a common-gate input that carries 3 uA. The
+  aux fires once the output has fallen by some tens of mV at more than
+  about 2 mV/ns, and then follows the slope within about 1 ns.
+- Slope gain. The charge balance at PG asks for at least 40 pF of slope
+  gain on each side. With PG held at 0.55 V (the aux_block bench), the
+  aux drives 41.5 to 45.5 pF (sink) and 50.8 to 59.6 pF (push) times a
+  10 mV/ns slope into PG over the five corners. At the operating point of
+  a 1 mA load, where the sink half starts on a rising load edge, the model
+  bench finds 40 pF at typ and 32.8 pF at slow, with current limits near
+  0.9 mA (sink) and 1.1 mA (push) at typ.
+- Minimum current and pass array. The pass array is 16 units of 80 um at
+  0.13 um, 1.28 mm in all, so PG stays above 0.39 V at ss, 0 C, 1.14 V and
+  20 mA. A 50 uA sink on VOUT, three times the array's leakage at ff and
+  105 C, keeps the light-load gm up and the output in regulation with no
+  load.
+
+Mismatch and crossings
+----------------------
+
+Over 200 mismatch samples at each of typ, slow_cold and fast (make mc on
+commit bf96cb9, on the schematic, whose only uncommitted change was to the
+report script), the output stayed within 0.8759 to 0.9134 V at 0.1, 2 and
+20 mA, against the specification's 0.864 to 0.936 V, and the aux's idle
+current into PG stayed below 1 nA. The phase margin could not be taken in
+17 of the 600 samples at 0.1 mA, where the loop gain changes sign at DC.
+The model's error budget, from the kit's mismatch coefficients and the
+drawn areas, puts the random offset at 13.8 mV (3 sigma) at typ, against a
+measured sigma of 3.8 mV over the samples. Details are in the mismatch
+record.
+
+At the four crossings of process, supply, temperature and passives (make
+crossings on commit aeb01d2, on the schematic), every row held except the phase margin at
+0.1 mA at the two slow crossings, for the same DC sign change. Details are
+in the crossings record.
+
+Layout
+------
+
+The drawn core occupies 19369 um2 and passes the kit's DRC and an LVS
+match in the named sign-off run. The picture is drawn from the GDS by
+layout/plot.py. The pass array, the divider, the bias and the supply
+monitor are not drawn yet.
+
+.. image:: layout.png
+
+Open items
+----------
+
+- The amplifier's gain at PG is 52.9 dB at fast and 0.1 mA against the 60 dB
+  of its row, after three recorded attempts.
+- PSRR at 1 MHz is near 0 dB against the stretch row's 20 dB.
+- The loop gain at 0.1 mA changes sign at DC at the slow crossings and in
+  some mismatch samples.
+- A loop run at 20 mA with the aux biased on is not built.

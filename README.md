@@ -20,7 +20,28 @@ The drawn core (kalreg_ea, kalreg_miller and kalreg_aux) is placed by `layout/ka
 
 ## Results
 
-RESULTS_PLACEHOLDER
+These figures come from `make check` on commit 47699fe (2026-12-24), the same `signoff run` that CI makes, with kalreg_core simulated from its extraction and the other blocks from their schematics. Model figures come from the Python model's block runs on the extracted core in the same run, except model_undershoot, whose bench failed there at two corners and was run again after the fix (see doc/failures.rst). The datasheet (doc/datasheet.rst) holds every row at every corner.
+
+| Row | Limit | typ | Worst of the five corners | Status |
+|---|---|---|---|---|
+| Output voltage, 0.1 to 20 mA | 0.864 to 0.936 V | 0.9005 to 0.9006 V | 0.9043 V at fast | met |
+| Output voltage, 30 mismatch samples | 0.864 to 0.936 V | 0.8941 to 0.9096 V | (typ only) | met |
+| Phase margin at 0.1, 2 and 20 mA | at least 45 deg | 77.3 to 90.9 deg | 77.3 deg at typ, 0.1 mA | met |
+| Undershoot, 1 to 20 mA in 10 ns | at most 150 mV | 122.1 mV | 141.1 mV at slow | met |
+| Overshoot, 20 to 1 mA in 10 ns | at most 150 mV | 113.1 mV | 140.6 mV at fast | met |
+| Step train, undershoot and overshoot | at most 150 mV | 124.2 and 114.5 mV | 142.8 mV at slow, 138.7 mV at fast | met |
+| Recovery to 1% after each edge | at most 5 us | 0.60 us | 0.63 us at fast | met |
+| Load regulation, 0.1 to 20 mA (slow) | at most 20 mV | | 0.14 mV | met |
+| Quiescent current (typ) | at most 150 uA | 116.0 uA | | met |
+| Start-up time | at most 10 us | 3.8 us | 5.1 us at slow_cold | met |
+| Start-up overshoot | at most 50 mV | 7.3 mV | 7.3 mV at typ | met |
+| Bias start-up | at most 5 us | 1.0 us | 1.3 us at slow_cold | met |
+| Model agreement, undershoot (typ) | at most 20% | 6.0% (model 114.8 mV, transistors 122.1 mV) | | met |
+| PSRR at 1 MHz, 20 mA (stretch) | at least 20 dB | -0.34 dB | -0.49 dB at slow_cold | not met |
+| Output noise, 10 Hz to 1 MHz (stretch) | at most 200 uV | 74.4 uV | 83.8 uV at slow | met |
+| Amplifier gain at PG, core alone | at least 60 dB | 70.3 to 76.4 dB | 53.5 dB at fast, 0.1 mA | not met, pending |
+
+Every project row (aux slope gain and idle current, bounce, start-up before enable, step train, supply ramp) is met at every corner in the same run.
 
 ## Getting started
 
