@@ -4,7 +4,7 @@ CORNERS := $(shell python3 -c "import tomllib; print(*(c['name'] for c in tomlli
 BENCHES := dc loop startup step
 SIM     := signoff sim $(CONFIG)
 
-.PHONY: typ corner test check layout rules pex mc crossings model sweeps
+.PHONY: typ corner test check layout rules pex mc crossings model sweeps datasheet slow-edge
 
 typ:
 	@for bench in $(BENCHES); do $(SIM) $$bench --corner typ --samples 0 || exit 1; done
@@ -58,3 +58,15 @@ model:
 sweeps: layout
 	signoff extract signoff/kalreg_core.toml kalreg_core
 	python3 -m kalreg.model sweep --corner typ --run "make sweeps at typ on commit $$(git rev-parse --short HEAD)" --jobs 4
+
+# the datasheet's tables and curves from a finished signoff run of signoff/kalreg.toml
+RUN      := build/signoff/kalreg
+RUN_NAME := signoff run on commit $(shell git rev-parse --short HEAD)
+
+datasheet:
+	python3 -m kalreg.characteristics $(RUN)/spec/values.csv doc/characteristics.rst --run "$(RUN_NAME)"
+	python3 -m kalreg.model_table $(RUN)/spec/model $(RUN)/spec/values.csv doc/model_figures.rst --run "$(RUN_NAME)"
+	python3 -m kalreg.curves $(RUN) doc --run "$(RUN_NAME)"
+
+slow-edge: layout
+	$(SIM) step_slow --corner $(CORNER) --samples 0

@@ -84,10 +84,10 @@ Operating conditions
      - 0
      -
      - 20
-   * - Load edge, 1 to 20 mA (ns)
+   * - Load edge, 1 to 20 mA (ns), see below
      - 10
      -
-     -
+     - about 50
    * - Output decoupling (pF, cap_cmim on the tile)
      -
      - 300
@@ -96,6 +96,14 @@ Operating conditions
      -
      - 0.25 Ohm and 20 pF
      -
+
+The step rows hold for 10 ns edges, as the specification asks. Slower
+edges are a weakness of the design. The aux holds the output's slope near
+its threshold of 1 to 2 mV/ns, so a 100 ns edge walks the output about
+200 mV before the main loop catches up: the transistors give 170.9 mV of
+undershoot and 188.3 mV of overshoot at typ with 100 ns edges (make
+slow-edge, see the open items). The model puts the limit of 150 mV near
+100 ns but reads low there.
 
 With EN low the bias stops, PG is held at VDD, VOUT is discharged through
 about 300 Ohm and the supply draws leakage only. The supply monitor holds
@@ -157,11 +165,10 @@ says so in its footer.
 
 The sweeps below are too long for transistors and come from the model at
 typ (``make sweeps`` at typ on commit 47699fe). Undershoot is lowest near
-18 ns edges. Faster edges
-beat the aux's firing delay of about 4 ns. Slower edges keep the output's
-slope near the aux's threshold, so the main loop carries the step and the
-undershoot reaches about 147 mV at 100 ns, which no transistor run has yet
-checked. The aux's time constant and slope gain each move the undershoot
+18 ns edges. Faster edges beat the aux's firing delay of about 4 ns.
+Slower edges keep the output's slope near the aux's threshold, so the main
+loop carries the step and the undershoot reaches about 147 mV at 100 ns,
+where the transistors give 170.9 mV. The aux's time constant and slope gain each move the undershoot
 by less than 10 mV over a factor of two either way. Below half the slope
 gain, the undershoot rises quickly. The phase margin falls to about 57 deg
 with no load, where only the 50 uA minimum-current sink keeps the pass
@@ -244,3 +251,5 @@ Open items
 - The loop gain at 0.1 mA changes sign at DC at the slow crossings and in
   some mismatch samples.
 - A loop run at 20 mA with the aux biased on is not built.
+- Load edges of 100 ns exceed the 150 mV of the step rows (170.9 mV under,
+  188.3 mV over at typ).

@@ -328,6 +328,21 @@ class Plant:
         return frequency, density
 
 
+def margin_or_reason(plant, load):
+    """The modelled phase margin at load, or why there is none.
+
+    Where the amplifier's output conductance at PG comes out negative, the modelled loop gain is
+    negative at DC and no margin can be taken (signoff/pending, light-load-dc-sign).
+    """
+    try:
+        return plant.margins(load).pm_deg
+    except ModelError as error:
+        point = plant.small_signal(load)
+        if point["go_core"] < 0:
+            return f"the amplifier's conductance at PG is {point['go_core'] * 1e9:.2f} nS, so the loop gain is negative at DC"
+        raise error
+
+
 def loop_margins(loop, low=1.0, high=1e9):
     """Phase margin of a loop gain given as a python-control system, on 100 points a decade."""
     frequency = np.logspace(math.log10(low), math.log10(high), int(100 * math.log10(high / low)) + 1)
@@ -556,13 +571,19 @@ def gather(header, netlist, folder, corner, progress=blocks.report, jobs=4, runn
 def predict(figures, start, stop, edge):
     plant = Plant(figures)
     found = {"corner": figures["corner"], "step": plant.step_figures(start, stop, edge)}
-    found["phase_margin_deg"] = {f"{load * 1e3:g} mA": plant.margins(load).pm_deg for load in (100e-6, 2e-3, 20e-3)}
+    found["phase_margin_deg"] = {f"{load * 1e3:g} mA": margin_or_reason(plant, load) for load in (100e-6, 2e-3, 20e-3)}
     found["budget"] = plant.budget()
     noise = {}
     for load in (100e-6, 20e-3):
         frequency, density = plant.output_noise(load)
         noise[f"{load * 1e3:g} mA"] = integrated_noise(frequency, density) * 1e6
     found["noise_uvrms"] = noise
+    point = plant.small_signal(2e-3)
+    error = np.asarray(figures["core"]["error_v"])
+    swing = [plant.driven(point["gate"], value) for value in error]
+    found["blocks"] = {"gm_core": point["gm_core"], "ro_core": 1 / point["go_core"], "fold_pole": point["fold_pole"],
+                       "slew_source": max(swing), "slew_sink": -min(swing), "gm_pass": point["gm_pass"],
+                       "aux": figures["aux"], "passives": figures["passives"]}
     return found
 
 
@@ -573,7 +594,10 @@ def show(found, start, stop, edge, file=sys.stdout):
              f"  overshoot          {step['overshoot_mv']:8.1f} mV",
              f"  recovery to 1%     {step['recovery_us']:8.3f} us"]
     for load, margin in found["phase_margin_deg"].items():
-        lines.append(f"  phase margin       {margin:8.1f} deg at {load}")
+        if isinstance(margin, str):
+            lines.append(f"  phase margin       no figure at {load}: {margin}")
+        else:
+            lines.append(f"  phase margin       {margin:8.1f} deg at {load}")
     terms = found["budget"]
     lines.append("  error budget")
     for name in ("systematic_mv", "random_3sigma_mv", "load_regulation_mv", "supply_drift_mv", "temperature_drift_mv"):
@@ -582,6 +606,18 @@ def show(found, start, stop, edge, file=sys.stdout):
     lines.append(f"    {'sum of magnitudes':22s} {terms['total_mv']:8.2f} mV, {verdict} +-{terms['limit_mv']:.0f} mV")
     for load, value in found["noise_uvrms"].items():
         lines.append(f"  output noise       {value:8.1f} uVrms, 10 Hz to 1 MHz at {load}")
+    parts = found["blocks"]
+    passives = parts["passives"]
+    lines += ["  block figures at 2 mA",
+              f"    amplifier Gm {parts['gm_core'] * 1e6:.1f} uS, output resistance {parts['ro_core'] / 1e6:.0f} Mohm, "
+              f"fold pole {parts['fold_pole'] / 1e6:.2f} MHz, slew current +{parts['slew_source'] * 1e6:.1f} / "
+              f"-{parts['slew_sink'] * 1e6:.1f} uA",
+              f"    pass array gm {parts['gm_pass'] * 1e3:.1f} mS; Cc {passives['cc_f'] * 1e12:.2f} pF, Rz {passives['rz_ohm']:.0f} ohm, "
+              f"sense {passives['sense_f'][0] * 1e12:.2f} and {passives['sense_f'][1] * 1e12:.2f} pF"]
+    for side in ("sink", "push"):
+        aux = parts["aux"][side]
+        lines.append(f"    aux {side}: {aux['gain_pf']:.1f} pF at 10 mV/ns, threshold {aux['threshold_v_s'] / 1e6:.2f} mV/ns, "
+                     f"time constant {aux['tau_s'] * 1e9:.2f} ns, limit {aux['limit_a'] * 1e3:.2f} mA")
     print("\n".join(lines), file=file)
 
 
@@ -680,7 +716,11 @@ def command_bench(options):
     print(f"aux_sink_gain_pf = {aux['sink']['gain_pf']:.4g}")
     print(f"aux_push_gain_pf = {aux['push']['gain_pf']:.4g}")
     for name, load in (("100ua", 100e-6), ("2ma", 2e-3), ("20ma", 20e-3)):
-        print(f"pm_model_{name}_deg = {plant.margins(load).pm_deg:.4g}")
+        margin = margin_or_reason(plant, load)
+        if isinstance(margin, str):
+            print(f"model bench: no phase margin at {load * 1e3:g} mA, {margin}")
+        else:
+            print(f"pm_model_{name}_deg = {margin:.4g}")
     print(f"budget_model_mv = {plant.budget()['total_mv']:.4g}")
     frequency, density = plant.output_noise(100e-6)
     print(f"noise_model_uvrms = {integrated_noise(frequency, density) * 1e6:.4g}")
@@ -704,7 +744,8 @@ def sweeps(figures, picture, run):
                 changed["aux"][side][name] *= scale
             store.append(Plant(changed).step_figures(1e-3, 20e-3, 10e-9)["undershoot_mv"])
     loads = np.concatenate(([0.0], np.logspace(-4, math.log10(20e-3), 12)))
-    margins = [plant.margins(load).pm_deg for load in loads]
+    margins = [margin if not isinstance(margin, str) else math.nan
+               for margin in (margin_or_reason(plant, load) for load in loads)]
 
     figure, axes = plt.subplots(1, 3, figsize=(9, 3), dpi=100)
     axes[0].semilogx(edges * 1e9, by_edge, "o-")

@@ -64,6 +64,7 @@ bash .ci/run
 | `make mc` | 200 mismatch samples of the output, phase margin and aux idle current at typ, slow_cold and fast, written to doc/mismatch.rst |
 | `make crossings` | dc, loop, step, step_train, startup and ramp at four crossings, from benches/crossings.toml |
 | `make model FROM=1m TO=20m EDGE=10n CORNER=slow` | the Python model's predictions at one corner (undershoot, overshoot, recovery, phase margins, error budget, output noise), from block runs made at that corner on the extracted core |
+| `make datasheet RUN=build/signoff/kalreg RUN_NAME="..."` | the datasheet's characteristics table, model table and curves from a finished `signoff run`, written to doc/ |
 | `make sweeps` | the model's sweeps for the datasheet (undershoot against edge time and the aux's time constant and slope gain, phase margin against load), written to doc/model_sweeps.png |
 
 ## Sign-off
