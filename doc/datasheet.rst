@@ -102,7 +102,7 @@ edges are a weakness of the design. The aux holds the output's slope near
 its threshold of 1 to 2 mV/ns, so a 100 ns edge walks the output about
 200 mV before the main loop catches up: the transistors give 170.9 mV of
 undershoot and 188.3 mV of overshoot at typ with 100 ns edges (make
-slow-edge, see the open items). The model puts the limit of 150 mV near
+slow-edge at typ on commit 5164453, extracted core). The model puts the limit of 150 mV near
 100 ns but reads low there.
 
 With EN low the bias stops, PG is held at VDD, VOUT is discharged through

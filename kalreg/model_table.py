@@ -27,9 +27,11 @@ class TableError(Exception):
 def figures(log):
     if not log.is_file():
         raise TableError(f"{log} is missing")
-    found = dict(re.findall(r"(?m)^(\w+) = (\S+)$", log.read_text()))
+    text = log.read_text()
+    found = dict(re.findall(r"(?m)^(\w+) = (\S+)$", text))
     if not found:
         raise TableError(f"{log} holds no figure")
+    found["notes"] = re.findall(r"(?m)^model bench: no phase margin at (\S+) mA, (.*)$", text)
     return found
 
 
@@ -52,9 +54,12 @@ def table(folder, values, corners):
     for title, model, row in ROWS:
         lines.append(f"   * - {title}, model")
         for corner in corners:
-            if model not in runs[corner]:
+            if model in runs[corner]:
+                lines.append(f"     - {float(runs[corner][model]):.4g}")
+            elif model.startswith("pm_model_") and runs[corner]["notes"]:
+                lines.append("     - no figure, loop gain negative at DC")
+            else:
                 raise TableError(f"the model bench at {corner} printed no {model}")
-            lines.append(f"     - {float(runs[corner][model]):.4g}")
         if row is None:
             continue
         lines.append(f"   * - {title}, transistors (row {row})")

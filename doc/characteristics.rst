@@ -1,0 +1,279 @@
+.. Generated from run .ci/run on a clean clone of commit 5164453 by
+   python3 -m kalreg.characteristics build/ci_run/spec/values.csv doc/characteristics.rst --run '.ci/run on a clean clone of commit 5164453'
+   Edit the generator, not this file.
+
+Characteristics
+===============
+
+These are the figures of run .ci/run on a clean clone of commit 5164453. The corners are typ (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 105 C), slow_cold (ss, 1.14 V, 0 C), fast (ff, 1.32 V, 105 C), fast_cold (ff, 1.32 V, 0 C).
+Minimum and maximum are taken over every corner, load and mismatch sample of a row, and typical
+is the typ corner alone. The worst value is the one with the least margin to its limit. A unit
+is given with the limit, and the last column tells which netlist the figure was simulated on.
+Stretch rows are printed and gate nothing.
+
+Extracted core means that kalreg_core was simulated from its extraction, and the other cells
+from their schematics.
+
+Specification
+-------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - About
+     - Limit
+     - Minimum
+     - Typical
+     - Maximum
+     - Worst at
+     - Netlist
+   * - function_typ
+     - Regulated output after enable, whole regulator, typical
+     - 0.864 to 0.936 V
+     - 0.9005
+     - 0.9005 to 0.9006
+     - 0.9006
+     - typ
+     - extracted core
+   * - function
+     - Regulated output after enable, whole regulator, every corner
+     - 0.864 to 0.936 V
+     - 0.9002
+     - 0.9005 to 0.9006
+     - 0.9043
+     - fast
+     - extracted core
+   * - output_accuracy
+     - Output 0.9 V +-4% untrimmed, 0.1 to 20 mA
+     - 0.864 to 0.936 V
+     - 0.9002
+     - 0.9005 to 0.9006
+     - 0.9043
+     - fast
+     - extracted core
+   * - output_accuracy_mismatch
+     - Output 0.9 V +-4% untrimmed, 0.1 to 20 mA, every mismatch sample
+     - 0.864 to 0.936 V
+     - 0.8941
+     - 0.8941 to 0.9096 (90 samples)
+     - 0.9096
+     - typ sample 15
+     - extracted core
+   * - phase_margin
+     - Phase margin of the whole loop at 0.1, 2 and 20 mA
+     - at least 45 deg
+     - 77.28
+     - 77.28 (iload=100u) to 90.86 (iload=2m)
+     - 92.9
+     - typ iload=100u
+     - extracted core
+   * - undershoot
+     - Undershoot, 1 to 20 mA step with 10 ns edges
+     - at most 150 mV
+     - 115.9
+     - 122.1
+     - 141.1
+     - slow
+     - extracted core
+   * - overshoot
+     - Overshoot, 20 to 1 mA step with 10 ns edges
+     - at most 150 mV
+     - 102.8
+     - 113.1
+     - 140.6
+     - fast
+     - extracted core
+   * - load_regulation
+     - Load regulation, 0.1 to 20 mA, 1.14 V, slow and hot
+     - at most 20 mV
+     - 0.1378
+     - none at typ
+     - 0.1378
+     - slow
+     - extracted core
+   * - quiescent_current
+     - Quiescent supply current with no load
+     - at most 150 uA
+     - 116
+     - 116
+     - 116
+     - typ
+     - extracted core
+   * - startup_time
+     - Start-up from enable to within 2% of final
+     - at most 10 us
+     - 2.415
+     - 3.459 to 3.822
+     - 5.149
+     - slow_cold
+     - extracted core
+   * - startup_overshoot
+     - Output overshoot during start-up
+     - at most 50 mV
+     - 3.992e-07
+     - 4.321 to 7.287
+     - 7.287
+     - typ
+     - extracted core
+   * - bias_startup
+     - Beta-multiplier bias reaches 90% of its current after enable or a supply ramp
+     - at most 5 us
+     - 0.5981
+     - 0.8235 to 0.9711
+     - 1.333
+     - slow_cold
+     - extracted core
+   * - model_agreement
+     - Model undershoot against the transistors, 1 to 20 mA step
+     - at most 20 %
+     - 6.001
+     - 6.001
+     - 6.001
+     - typ
+     - model, from block runs on the extracted core
+   * - psrr (stretch)
+     - PSRR at 1 MHz, 20 mA load, 1.2 V supply
+     - at least 20 dB
+     - -0.4917
+     - -0.3412
+     - -0.09486
+     - slow_cold vdd=1.2
+     - extracted core
+   * - output_noise (stretch)
+     - Output noise 10 Hz to 1 MHz, estimate from .noise
+     - at most 200 uV
+     - 61.16
+     - 68.26 to 74.37
+     - 83.78
+     - slow
+     - extracted core
+
+Project rows
+------------
+
+These rows hold cases of the design review that no row of the specification covers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - About
+     - Limit
+     - Minimum
+     - Typical
+     - Maximum
+     - Worst at
+     - Netlist
+   * - aux_idle
+     - Aux current into PG while the output ramps at 0.4 mV/ns (review R4)
+     - at most 50 nA
+     - 4.139
+     - 9.427
+     - 13.28
+     - fast_cold
+     - extracted core
+   * - aux_slope_sink
+     - Aux slope gain, PG current over output slew, sink half at 10 mV/ns (review E1)
+     - at least 40 pF
+     - 41.47
+     - 43.56
+     - 45.46
+     - fast
+     - extracted core
+   * - aux_slope_push
+     - Aux slope gain, push half at 10 mV/ns (review E1)
+     - at least 40 pF
+     - 50.75
+     - 54.55
+     - 59.62
+     - slow_cold
+     - extracted core
+   * - aux_idle_conductance
+     - Conductance of the aux at PG at rest, both halves, PG from 0.4 V to VDD - 0.125 V (review E2)
+     - at most 6 nS
+     - 0.04654
+     - 0.2797
+     - 2.815
+     - fast
+     - extracted core
+   * - aux_idle_current
+     - Aux current into PG at rest over the same range, every mismatch sample (review E2)
+     - at most 100 nA
+     - 0.07434
+     - 0.07434 to 0.07561 (30 samples)
+     - 0.07561
+     - typ sample 13
+     - extracted core
+   * - startup_before_en
+     - Output before enable, with no load and with the resistive start-up loads (review R6, D3)
+     - at most 0.01 V
+     - 2.787e-08
+     - 1.671e-06 to 7.761e-06
+     - 0.001475
+     - fast
+     - extracted core
+   * - step_bounce
+     - Bounce after the undershoot and after the overshoot, as a share of each (review R3, S1)
+     - at most 33.3 %
+     - 2.411e-08
+     - 2.792 to 9.917
+     - 17.28
+     - fast_cold
+     - extracted core
+   * - step_light_bounce
+     - Bounce after a 0.1 to 2 mA step and back, as a share of each excursion (review E4)
+     - at most 33.3 %
+     - 9.864e-08
+     - 7.061 to 7.845
+     - 11.52
+     - fast_cold
+     - extracted core
+   * - step_recovery
+     - Time from each load edge until the output stays within 1% (review S1)
+     - at most 5 us
+     - 0.3409
+     - 0.3472 to 0.5977
+     - 0.6299
+     - fast
+     - extracted core
+   * - step_train_undershoot
+     - Worst dip below the DC level over a train of 1 <-> 20 mA steps every 1 us (review D2)
+     - at most 150 mV
+     - 115.8
+     - 124.2
+     - 142.8
+     - slow
+     - extracted core
+   * - step_train_overshoot
+     - Worst rise above the DC level over the same train (review D2)
+     - at most 150 mV
+     - 105.1
+     - 114.5
+     - 138.7
+     - fast
+     - extracted core
+   * - ramp_function
+     - Regulated output after a 10 us supply ramp with EN tied high (review S2)
+     - 0.864 to 0.936 V
+     - 0.9003
+     - 0.9006
+     - 0.9043
+     - fast
+     - extracted core
+   * - ramp_overshoot
+     - Output overshoot during a 10 us supply ramp with EN tied high (review S2)
+     - at most 50 mV
+     - 2.947
+     - 7.09
+     - 40.15
+     - fast_cold
+     - extracted core
+   * - model_undershoot
+     - Undershoot that the model predicts for the 1 to 20 mA step with 10 ns edges, from the block runs at each corner
+     - at most 150 mV
+     - 100.7
+     - 114.8
+     - 139.3
+     - slow
+     - model, from block runs on the extracted core

@@ -20,7 +20,7 @@ The drawn core (kalreg_ea, kalreg_miller and kalreg_aux) is placed by `layout/ka
 
 ## Results
 
-These figures come from `make check` on commit 47699fe (2026-12-24), the same `signoff run` that CI makes, with kalreg_core simulated from its extraction and the other blocks from their schematics. Model figures come from the Python model's block runs on the extracted core in the same run, except model_undershoot, whose bench failed there at two corners and was run again after the fix (see doc/failures.rst). The datasheet (doc/datasheet.rst) holds every row at every corner.
+These figures come from `.ci/run` on a clean clone of commit 5164453 (2026-12-24, 26 minutes), with kalreg_core simulated from its extraction and the other blocks from their schematics. The model's figures come from its block runs on the extracted core in the same run. That run ended in SIGNOFF PASS for signoff/kalreg.toml and SIGNOFF OPEN for signoff/kalreg_core.toml, whose core_gain row is listed in signoff/pending. The datasheet (doc/datasheet.rst) holds every row at every corner.
 
 | Row | Limit | typ | Worst of the five corners | Status |
 |---|---|---|---|---|
@@ -37,6 +37,7 @@ These figures come from `make check` on commit 47699fe (2026-12-24), the same `s
 | Start-up overshoot | at most 50 mV | 7.3 mV | 7.3 mV at typ | met |
 | Bias start-up | at most 5 us | 1.0 us | 1.3 us at slow_cold | met |
 | Model agreement, undershoot (typ) | at most 20% | 6.0% (model 114.8 mV, transistors 122.1 mV) | | met |
+| Undershoot predicted by the model (project row) | at most 150 mV | 114.8 mV | 139.3 mV at slow | met |
 | PSRR at 1 MHz, 20 mA (stretch) | at least 20 dB | -0.34 dB | -0.49 dB at slow_cold | not met |
 | Output noise, 10 Hz to 1 MHz (stretch) | at most 200 uV | 74.4 uV | 83.8 uV at slow | met |
 | Amplifier gain at PG, core alone | at least 60 dB | 70.3 to 76.4 dB | 53.5 dB at fast, 0.1 mA | not met, pending |
