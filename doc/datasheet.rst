@@ -99,15 +99,15 @@ Operating conditions
 
 The step rows hold for 10 ns edges, as the specification asks. Slower
 edges are a weakness of the design. The aux holds the output's slope near
-its threshold of 1 to 2 mV/ns, so a 100 ns edge walks the output about
-200 mV before the main loop catches up: the transistors give 170.9 mV of
+its threshold, so a 100 ns edge walks the output past 150 mV before the
+main loop catches up: the transistors give 170.9 mV of
 undershoot and 188.3 mV of overshoot at typ with 100 ns edges (make
 slow-edge at typ on commit 5164453, extracted core). The model puts the limit of 150 mV near
 100 ns but reads low there.
 
-With EN low the bias stops, PG is held at VDD, VOUT is discharged through
-about 300 Ohm and the supply draws leakage only. The supply monitor holds
-PG at VDD until the supply passes about 1.04 V, so a supply ramp with EN
+With EN low the bias stops, PG is held at VDD, VOUT is discharged to VSS
+and the supply draws leakage only. The supply monitor holds PG at VDD
+until the supply is in range, so a supply ramp with EN
 tied high does not overshoot the output.
 
 Electrical characteristics
@@ -143,8 +143,8 @@ large-signal current. The transistor step runs in the same bench.
 .. include:: model_figures.rst
 
 The model reproduces the first cycle of the ring on the rising edge, when
-the aux fires about 6 ns into the edge, drives PG below its new level and
-lets go. It rings less on the second cycle, so its undershoot reads low by
+the aux fires during the edge, drives PG below its new level and lets
+go. It rings less on the second cycle, so its undershoot reads low by
 6% at typ. The locked agreement row allows 20%.
 
 Curves
@@ -165,7 +165,7 @@ says so in its footer.
 
 The sweeps below are too long for transistors and come from the model at
 typ (``make sweeps`` at typ on commit 47699fe). Undershoot is lowest near
-18 ns edges. Faster edges beat the aux's firing delay of about 4 ns.
+18 ns edges. Faster edges beat the aux's firing delay.
 Slower edges keep the output's slope near the aux's threshold, so the main
 loop carries the step and the undershoot reaches about 147 mV at 100 ns,
 where the transistors give 170.9 mV. The aux's time constant and slope gain each move the undershoot
@@ -185,32 +185,36 @@ sign-off run named in the characteristics table, on the extracted core.
 - Device flavour. Every device is sg13_lv. The 3.3 V devices need more
   gate voltage than a 1.14 V supply leaves.
 - Input-pair polarity. The pair is NMOS, because a PMOS pair at 0.75 V
-  needs a supply above about 1.35 V. It runs in weak inversion with source
+  needs a supply above about 0.75 + 0.45 + 0.15 = 1.35 V. It runs in weak inversion with source
   degeneration, 2 x 20 um by 2 um, for offset and headroom.
 - Amplifier topology. The pair folds into PMOS mirrors of gain 1.5 into a
   cascoded output, because a textbook folded cascode drops out when PG must
-  sit 0.125 V below VDD at fast and no load. An error-driven class-AB boost
-  adds up to about 6 uA at PG for errors of tens of mV, and a replica of
+  sit close to VDD at fast and no load. An error-driven class-AB boost
+  raises the current at PG to +4.9 and -5.0 uA at typ and 2 mA for large
+  errors, and a replica of
   the pass current at 1/128 limits the boost at light load.
-- Cc and Rz. Cc is two 5 pF cap_cmim plates (10.0 pF at typ), which puts
-  the main loop's unity gain near 0.5 MHz. Rz is one rppd of 2 um by 6 um
-  (810 Ohm at typ, 730 to 900 Ohm over the corners), above 1/gm of the pass
-  device at 0.1 mA and 105 C, and it damps the ring after a load step.
+- Cc and Rz. Cc is two 5 pF cap_cmim plates (10.0 pF at typ, 9.0 to
+  11.0 pF over the corners), which sets the main loop's unity gain. Rz is
+  one rppd of 2 um by 6 um (810 Ohm at typ, 731 to 899 Ohm over the
+  corners), above 1/gm of the pass device at light load, and it damps the
+  ring after a load step.
 - Sense capacitors and time constant. Each aux half senses through a 1 pF
-  cap_cmim (1.02 pF at typ) into a common-gate input that carries 3 uA. The
-  aux fires once the output has fallen by some tens of mV at more than
-  about 2 mV/ns, and then follows the slope within about 1 ns.
+  cap_cmim (1.02 pF at typ, 0.92 to 1.12 pF over the corners) into a
+  common-gate input. The model's fit to the aux's ramp runs puts the
+  threshold at 1.29 mV/ns (sink) and 0.96 mV/ns (push) at typ, and the
+  output's time constant once it has fired at 0.52 and 0.45 ns.
 - Slope gain. The charge balance at PG asks for at least 40 pF of slope
   gain on each side. With PG held at 0.55 V (the aux_block bench), the
   aux drives 41.5 to 45.5 pF (sink) and 50.8 to 59.6 pF (push) times a
   10 mV/ns slope into PG over the five corners. At the operating point of
   a 1 mA load, where the sink half starts on a rising load edge, the model
-  bench finds 40 pF at typ and 32.8 pF at slow, with current limits near
-  0.9 mA (sink) and 1.1 mA (push) at typ.
+  bench finds 40.1 pF at typ and 32.8 pF at slow, with current limits of
+  0.91 mA (sink) and 1.11 mA (push) at typ.
 - Minimum current and pass array. The pass array is 16 units of 80 um at
-  0.13 um, 1.28 mm in all, so PG stays above 0.39 V at ss, 0 C, 1.14 V and
-  20 mA. A 50 uA sink on VOUT, three times the array's leakage at ff and
-  105 C, keeps the light-load gm up and the output in regulation with no
+  0.13 um, 1.28 mm in all, so PG sits at 0.40 V at slow_cold and 20 mA in the
+  model bench's block runs and the amplifier's output keeps its headroom.
+  A 50 uA sink on VOUT, sized against the array's leakage at ff and 105 C,
+  keeps the light-load gm up and the output in regulation with no
   load.
 
 Mismatch and crossings

@@ -283,7 +283,8 @@ Model
   into its plate. A sense capacitor drawn smaller than 20 um left that node
   unconnected and failed LVS, so the planted half-area fault could not be
   extracted. The via now sits inside the plate for any size.
-- In the first whole sign-off run with the model bench, the bench failed
+- In the first whole sign-off run with the model bench (make check on
+  commit 47699fe), the bench failed
   at two corners with "Unknown model type pspnqs103va". The block runs of
   one condition start together from several threads, and each wrote the
   folder's .spiceinit, which loads the kit's compiled models, so an ngspice

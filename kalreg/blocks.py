@@ -420,34 +420,24 @@ def noise(runner, condition, gate, feedback):
 
 # TRANSISTOR STEP
 
-def regulator_step(runner, condition, start, stop, edge):
-    """The whole regulator on the load step, as benches/step.sp drives it, with the core as in the netlist."""
+def regulator_step(runner, condition):
+    """The step bench's own deck, with kalreg built from the cells in the netlist."""
     top = (ROOT / "cells/kalreg.spice").read_text()
     match = re.search(r"(?ms)^\.subckt kalreg .*?^\.ends kalreg\b", top)
     if not match:
         raise BlockError("cells/kalreg.spice has no subcircuit kalreg")
-    rise, fall = 25e-6, 40e-6
-    body = f"""{match.group(0)}
-.include {ROOT / 'benches/tile_load.spice'}
-VSUP vsup 0 {{vdd}}
-RSUP vsup vdd 0.2
-VREFS vrefs 0 {VREF}
-RREF vrefs vref 10k
-VENS ens 0 pwl(0 0 1u 0 1.01u {{vdd}})
-REN ens en 1k
-XDUT vdd 0 vref en vout kalreg
-XTILE vout load 0 tile_load
-VIL load ild 0
-ILOAD ild 0 pwl(0 0 12u 0 12.01u {start:g} {rise:g} {start:g} {rise + edge:g} {stop:g} {fall:g} {stop:g} {fall + edge:g} {start:g})
-RLEAK load 0 1meg
-.control
-save v(vout) i(vil)
-tran 1n 55u
-let vout = v(vout)
-let iload = i(vil)
-write step.raw vout iload
-.endc"""
-    runner.run("step", condition, body)
+    lines = (ROOT / "benches/step.sp").read_text().splitlines()[1:]
+    body = []
+    for line in lines:
+        if line.strip() == ".include cells/kalreg.spice":
+            body.append(match.group(0))
+        elif line.startswith(".include "):
+            body.append(f".include {ROOT / line.split()[1]}")
+        elif line.strip().lower() != ".end":
+            body.append(line)
+    if match.group(0) not in body:
+        raise BlockError("benches/step.sp no longer includes cells/kalreg.spice")
+    runner.run("step", condition, "\n".join(body))
     plot = runner.plots("step.raw", condition)[0]
     return plot.get("time"), plot.get("vout"), plot.get("iload")
 

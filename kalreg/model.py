@@ -693,7 +693,7 @@ def command_bench(options):
     compare = corner["name"] == "typ"
     jobs = [lambda: gather(header, os.environ["SIGNOFF_NETLIST"], folder, corner, jobs=3, runner=runner)]
     if compare:
-        jobs.append(lambda: blocks.regulator_step(runner, here, start, stop, edge))
+        jobs.append(lambda: blocks.regulator_step(runner, here))
     results = blocks.parallel(jobs, 2)
     figures = results[0]
     (folder / "figures.json").write_text(json.dumps(figures))

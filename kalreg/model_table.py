@@ -1,8 +1,10 @@
 import argparse
-import csv
 import re
 import sys
 from pathlib import Path
+
+from kalreg.characteristics import TableError as CharacteristicsError
+from kalreg.characteristics import read_values
 
 CORNERS = ("typ", "slow", "slow_cold", "fast", "fast_cold")
 # title, the model bench's figure, and the sign-off row that gives the transistors' figure
@@ -35,20 +37,23 @@ def figures(log):
     return found
 
 
-def measured(values):
-    """{(row, corner): value} from a signoff run's values.csv; the first value of a row at a corner,
+def measured(values, corners):
+    """{(row, corner): value} from a signoff run's values.csv, the first value of a row at a corner,
     which for output_noise is the one at 0.1 mA."""
-    if not values.is_file():
-        raise TableError(f"{values} is missing")
-    found = {}
-    for line in csv.DictReader(values.open()):
-        found.setdefault((line["row"], line["where"].split()[0]), float(line["value"]))
-    return found
+    try:
+        rows = read_values(values, corners)
+    except CharacteristicsError as error:
+        raise TableError(str(error)) from None
+    first = {}
+    for row, found in rows.items():
+        for value in found:
+            first.setdefault((row, value.corner), value.number)
+    return first
 
 
 def table(folder, values, corners):
     runs = {corner: figures(folder / corner / "command.log") for corner in corners}
-    rows = measured(values)
+    rows = measured(values, corners)
     lines = [".. list-table::", "   :header-rows: 1", "", "   * - Figure"]
     lines += [f"     - {corner}" for corner in corners]
     for title, model, row in ROWS:
