@@ -4,34 +4,46 @@ CORNERS := $(shell python3 -c "import tomllib; print(*(c['name'] for c in tomlli
 BENCHES := dc loop startup step
 SIM     := signoff sim $(CONFIG)
 
-.PHONY: typ corner test check layout rules pex mc crossings model sweeps datasheet slow-edge
+# The Python packages live in build/venv, made from requirements.txt the first time a
+# target needs them, and every recipe finds them first on its PATH.
+VENV := build/venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-typ:
+.PHONY: venv typ corner test check layout rules pex mc crossings model sweeps datasheet slow-edge
+
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --no-cache-dir -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
+typ: layout
 	@for bench in $(BENCHES); do $(SIM) $$bench --corner typ --samples 0 || exit 1; done
 
-corner:
+corner: layout
 	@if [ -z "$(C)" ]; then echo "usage: make corner C=NAME, with NAME one of: $(CORNERS)" >&2; exit 2; fi
 	@case " $(CORNERS) " in *" $(C) "*) ;; *) echo "unknown corner '$(C)'; the corners are: $(CORNERS)" >&2; exit 2;; esac
 	@for bench in $(BENCHES); do $(SIM) $$bench --corner $(C) --samples 0 || exit 1; done
 
-test:
+test: venv
 	python3 -m pytest -q tests
 
-check: test layout rules
+check: venv test layout rules
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "== signoff run $$config"; signoff run $$config || status=1; done; exit $$status
 
 CROSSINGS := ff_low_hot,ss_bcs_low_hot,ff_wcs_high_cold,ss_wcs_high_cold
 JOBS      := 8
 
-mc:
+mc: venv
 	python3 -m kalreg.mc --samples 200 --jobs $(JOBS)
 
-crossings:
+crossings: venv
 	signoff sim benches/crossings.toml dc loop step step_train startup ramp --corner $(CROSSINGS) \
 	  --schematic --samples 0 -j $(JOBS) --out build/crossings
 
-layout:
+layout: venv
 	@if [ -z "$(PDK_ROOT)" ]; then echo "make layout: PDK_ROOT is not set" >&2; exit 2; fi
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/kalreg_core.py
 
@@ -49,7 +61,7 @@ CORNER := typ
 
 MODEL := python3 -m kalreg.model predict --corner $(CORNER) --from $(FROM) --to $(TO) --edge $(EDGE)
 
-model:
+model: venv
 	@$(MODEL) --check
 	@$(MAKE) -s layout
 	signoff extract signoff/kalreg_core.toml kalreg_core
@@ -63,7 +75,7 @@ sweeps: layout
 RUN      := build/signoff/kalreg
 RUN_NAME := signoff run on commit $(shell git rev-parse --short HEAD)
 
-datasheet:
+datasheet: venv
 	python3 -m kalreg.characteristics $(RUN)/spec/values.csv doc/characteristics.rst --run "$(RUN_NAME)"
 	python3 -m kalreg.model_table $(RUN)/spec/model $(RUN)/spec/values.csv doc/model_figures.rst --run "$(RUN_NAME)"
 	python3 -m kalreg.curves $(RUN) doc --run "$(RUN_NAME)"

@@ -46,11 +46,11 @@ Every project row (aux slope gain and idle current, bounce, start-up before enab
 
 ## Getting started
 
-The machine needs ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT` and the `signoff` command. On a fresh machine these two commands set up the Python packages and run the main job, then the tests and the sign-off exactly as CI does:
+The machine needs ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11 or later and the `signoff` command. On a fresh clone `make typ` alone sets up the Python packages (from requirements.txt into build/venv, the first time only) and runs the main job; `make check` does the same set-up, then the tests and the sign-off exactly as CI does (`bash .ci/run` runs it on a clean machine):
 
 ```
-python3 -m venv build/venv && build/venv/bin/pip install -r requirements.txt && PATH=$PWD/build/venv/bin:$PATH make typ
-bash .ci/run
+make typ
+make check
 ```
 
 | Command | Does |
