@@ -21,9 +21,10 @@ $(VENV)/installed: requirements.txt
 typ: layout
 	@for bench in $(BENCHES); do $(SIM) $$bench --corner typ --samples 0 || exit 1; done
 
-corner: layout
+corner:
 	@if [ -z "$(C)" ]; then echo "usage: make corner C=NAME, with NAME one of: $(CORNERS)" >&2; exit 2; fi
 	@case " $(CORNERS) " in *" $(C) "*) ;; *) echo "unknown corner '$(C)'; the corners are: $(CORNERS)" >&2; exit 2;; esac
+	@$(MAKE) -s layout
 	@for bench in $(BENCHES); do $(SIM) $$bench --corner $(C) --samples 0 || exit 1; done
 
 test: venv

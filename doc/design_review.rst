@@ -86,10 +86,20 @@ nothing covers it yet, the column says so, and the item stands in
        rest and passes.
      - serious
      - Project rows on the step's bounce (at most a third of the
-       excursion) and recovery (within 1% in 5 us) at every corner. A loop
-       run with the aux biased on is still to be built.
-     - Project rows ``step_bounce`` and ``step_recovery``. The loop run with
-       the aux on is not built yet.
+       excursion) and recovery (within 1% in 5 us) at every corner, and a
+       loop run with the aux held on, judged as a project row at 45 degrees.
+     - Project rows ``step_bounce``, ``step_recovery`` and
+       ``aux_on_margin`` (bench ``aux_on_loop``). The aux fires only while
+       VOUT moves, so the bench holds it on by feeding the core's VOUT port
+       with VOUT plus a steady 10 mV/ns ramp, feeds PG the steady current
+       that this state draws, and takes Middlebrook's loop gain at PG from
+       a voltage and a current pulse, each against a run with no pulse. With
+       the aux at rest the same method agrees with the AC analysis within
+       0.2 dB and 1.4 degrees from 10 MHz to 2 GHz (typ). The case holds:
+       with the sink half on at 20 mA the margin is 3.0 degrees at 213 MHz
+       at typ (``signoff sim`` of aux_on_loop at typ on the extracted core,
+       working tree after commit 6d6047a), and the row stands in
+       ``signoff/pending``.
    * - S2
      - Power-up with EN high at fast and 0.1 mA. Below 0.9 V the amplifier
        holds PG near ground, so VOUT follows VDD and overshoots by about

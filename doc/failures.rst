@@ -291,3 +291,24 @@ Model
   could start while another thread had just truncated it. The file is now
   written once for each folder, under a lock, and the transistor step shares
   the block runs' runner.
+
+Aux-on loop
+-----------
+
+- The first aux-on loop deck set the current that feeds PG as a plain DC
+  source. It then flowed in the operating point too, before the ramp held
+  the aux on, so PG sat at 1.84 V and VOUT at -0.95 V for the whole run,
+  and the loop gain read -22 dB at every frequency. The gate is now held at
+  its operating point through a switch until 139.9 ns, and the feeding
+  source steps to the held current as the switch opens.
+- The next try kept the operating point of PG and the held current in
+  ngspice vectors. After an AC or a transient run the current plot changes,
+  so those vectors were no longer found, alterparam read an empty value and
+  the hold pulled PG to the deck's default of 0.5 V. Both values now pass
+  through ngspice variables (set), which outlive the plots.
+- The model note above found the transistors ringing for two short cycles
+  on the 1 to 20 mA edge. The aux-on loop run (signoff sim at typ on the
+  extracted core) fits that ring: with the sink half on at
+  20 mA the loop at PG crosses 0 dB at 213 MHz with 3.0 degrees of margin.
+  No fix has been tried yet; the row aux_on_margin stands in
+  signoff/pending.

@@ -450,4 +450,6 @@ def parallel(jobs, workers):
 
 
 def report(message):
-    print(message, file=sys.stderr, flush=True)
+    # One write a line: print writes the text and its newline apart, and block runs report from threads.
+    sys.stderr.write(message + "\n")
+    sys.stderr.flush()

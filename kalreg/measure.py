@@ -361,6 +361,53 @@ def _gain_margin(decibels, phase, index, angle):
     return float(-(gains[at - 1] + fraction * (gains[at] - gains[at - 1])))
 
 
+# LOOP GAIN FROM PULSES
+
+def spectrum(time, values, frequency):
+    """The Fourier integral of a waveform on a uniform time grid, at each frequency, by the trapezoid rule."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    step = time[1] - time[0]
+    return np.array([np.trapezoid(values * np.exp(-2j * np.pi * f * time), dx=step) for f in frequency])
+
+
+def pulse_loop(reference, voltage_run, current_run, frequency, step=5e-12, before=1e-9):
+    """Middlebrook's loop gain at a break from a voltage and a current pulse, each against a run with no pulse.
+
+    The voltage run has a pulse in series at the break (v(pg) - v(pgc)), the current run a pulse into
+    pgc, which it records as i(viinj). The three runs are the same circuit up to the pulse, so each
+    difference from the reference is the linear response to its pulse about the state of the reference
+    run. The window starts `before` ahead of the first pulse and ends with the shortest run.
+    """
+    runs = (reference, voltage_run, current_run)
+    for run in runs:
+        _check_time(run.get("time").real)
+    injected = current_run.get("i(viinj)").real
+    pulse = voltage_run.get("pg").real - voltage_run.get("pgc").real
+    starts = []
+    for run, signal, name in ((current_run, injected, "current"), (voltage_run, pulse, "voltage")):
+        peak = np.max(np.abs(signal))
+        if not peak > 0:
+            raise MeasureError(f"the {name} run holds no pulse")
+        starts.append(run.get("time").real[np.argmax(np.abs(signal) > 0.01 * peak)])
+    start = min(starts) - before
+    stop = min(run.get("time").real[-1] for run in runs)
+    if stop - start < 50e-9:
+        raise MeasureError(f"the runs leave {1e9 * (stop - start):.3g} ns after the pulses, 50 ns or more are needed")
+    grid = np.arange(start, stop, step)
+
+    def on_grid(run, name):
+        return np.interp(grid, run.get("time").real, run.get(name).real)
+
+    def response(run, name):
+        return spectrum(grid, on_grid(run, name) - on_grid(reference, name), frequency)
+
+    tv = -response(voltage_run, "pgc") / response(voltage_run, "pg")
+    through = response(current_run, "i(vinj)")
+    ti = -(spectrum(grid, on_grid(current_run, "i(viinj)"), frequency) + through) / through
+    return (tv * ti - 1) / (tv + ti + 2)
+
+
 # LOAD STEP
 
 def droop(time, vout, iload):
@@ -717,6 +764,45 @@ def _aux(plots, options):
     return [("idle_na", float(np.abs(currents).max()) * 1e9)], []
 
 
+# The aux-on loop is read from 10 MHz, where the 215 ns after the pulse still hold the main loop's
+# slower part, to 2 GHz, and the pulse method must agree with the AC analysis there with the aux at rest.
+AUX_LOOP_BAND = (10e6, 2e9)
+AUX_LOOP_AGREE = (1.0, 5.0)
+
+
+def _aux_loop(plots, options):
+    rest_ac = plots[0]
+    frequency = np.logspace(math.log10(AUX_LOOP_BAND[0]), math.log10(AUX_LOOP_BAND[1]), 84)
+    ac_frequency = rest_ac.get("frequency").real
+    _covers(ac_frequency, *AUX_LOOP_BAND)
+    ac = rest_ac.get("tloop")
+    ac = np.interp(frequency, ac_frequency, ac.real) + 1j * np.interp(frequency, ac_frequency, ac.imag)
+    rest = pulse_loop(*plots[1:4], frequency)
+    apart_db = float(np.max(np.abs(20 * np.log10(np.abs(rest) / np.abs(ac)))))
+    apart_deg = float(np.max(np.abs(np.degrees(np.angle(rest / ac)))))
+    if apart_db > AUX_LOOP_AGREE[0] or apart_deg > AUX_LOOP_AGREE[1]:
+        raise MeasureError(f"with the aux at rest the pulses give a loop gain {apart_db:.3g} dB and {apart_deg:.3g} deg "
+                           f"from the AC analysis, more than {AUX_LOOP_AGREE[0]} dB or {AUX_LOOP_AGREE[1]} deg")
+    figures = [("rest_apart_db", apart_db), ("rest_apart_deg", apart_deg)]
+    notes, margins = [], []
+    for half, runs in (("sink", plots[4:7]), ("push", plots[7:10])):
+        loop = pulse_loop(*runs, frequency)
+        highest = float(np.max(20 * np.log10(np.abs(loop))))
+        figures.append((f"peak_{half}_db", highest))
+        if highest < 0:
+            # Below 0 dB over the whole band there is no crossing there, so no margin to take.
+            notes.append(f"{half} half on: the loop gain stays below 0 dB from {AUX_LOOP_BAND[0]:.3g} to {AUX_LOOP_BAND[1]:.3g} Hz "
+                         f"(at most {highest:.1f} dB), no crossing there")
+            figures.append((f"n_cross_{half}", 0))
+            continue
+        found = phase_margin(frequency, loop)
+        margins.append(found.pm_deg)
+        figures += [(f"pm_{half}_deg", found.pm_deg), (f"ugf_{half}_hz", found.ugf_hz), (f"n_cross_{half}", found.n_cross)]
+    if margins:
+        figures.append(("pm_on_deg", min(margins)))
+    return figures, notes
+
+
 COMMANDS = {
     "dc": (_dc, ["dc.raw"]),
     "loop": (_loop, ["loop.raw"]),
@@ -729,6 +815,7 @@ COMMANDS = {
     "noise": (_noise, ["noise_light.raw", "noise_heavy.raw"]),
     "gain": (_gain, ["gain.raw"]),
     "aux": (_aux, ["aux.raw"]),
+    "aux_loop": (_aux_loop, ["aux_rest_ac.raw"] + [f"aux_{state}_{run}.raw" for state in ("rest", "sink", "push") for run in "rvi"]),
 }
 
 

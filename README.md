@@ -42,7 +42,7 @@ These figures come from `.ci/run` on a clean clone of commit 5164453 (2026-12-24
 | Output noise, 10 Hz to 1 MHz (stretch) | at most 200 uV | 74.4 uV | 83.8 uV at slow | met |
 | Amplifier gain at PG, core alone | at least 60 dB | 70.3 to 76.4 dB | 53.5 dB at fast, 0.1 mA | not met, pending |
 
-Every project row (aux slope gain and idle current, bounce, start-up before enable, step train, supply ramp) is met at every corner in the same run.
+Every project row (aux slope gain and idle current, bounce, start-up before enable, step train, supply ramp) is met at every corner in the same run. The project row aux_on_margin (review case S1: phase margin at PG with the aux held on, at least 45 deg) came later than that run and is not met: 3.0 deg at 213 MHz at typ with the sink half on at 20 mA (`signoff sim` of aux_on_loop at typ on the extracted core, working tree after commit 6d6047a); it stands in signoff/pending.
 
 ## Getting started
 
