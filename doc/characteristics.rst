@@ -1,11 +1,11 @@
-.. Generated from run .ci/run on a clean clone of commit 5164453 by
-   python3 -m kalreg.characteristics build/ci_run/spec/values.csv doc/characteristics.rst --run '.ci/run on a clean clone of commit 5164453'
+.. Generated from run .ci/run on a clean clone of commit 0aa982b by
+   python3 -m kalreg.characteristics build/ci_run/spec/values.csv doc/characteristics.rst --run '.ci/run on a clean clone of commit 0aa982b'
    Edit the generator, not this file.
 
 Characteristics
 ===============
 
-These are the figures of run .ci/run on a clean clone of commit 5164453. The corners are typ (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 105 C), slow_cold (ss, 1.14 V, 0 C), fast (ff, 1.32 V, 105 C), fast_cold (ff, 1.32 V, 0 C).
+These are the figures of run .ci/run on a clean clone of commit 0aa982b. The corners are typ (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 105 C), slow_cold (ss, 1.14 V, 0 C), fast (ff, 1.32 V, 105 C), fast_cold (ff, 1.32 V, 0 C).
 Minimum and maximum are taken over every corner, load and mismatch sample of a row, and typical
 is the typ corner alone. The worst value is the one with the least margin to its limit. A unit
 is given with the limit, and the last column tells which netlist the figure was simulated on.
@@ -205,6 +205,14 @@ These rows hold cases of the design review that no row of the specification cove
      - 0.07561
      - typ sample 13
      - extracted core
+   * - aux_on_margin
+     - Phase margin at the pass gate with the aux held on by a 10 mV/ns slope, sink half at 20 mA and push half at 1 mA, least over the crossings from 10 MHz to 2 GHz (review S1)
+     - at least 45 deg
+     - no value in this run
+     - no value in this run
+     - no value in this run
+     -
+     -
    * - startup_before_en
      - Output before enable, with no load and with the resistive start-up loads (review R6, D3)
      - at most 0.01 V

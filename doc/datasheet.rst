@@ -249,11 +249,18 @@ monitor are not drawn yet.
 Open items
 ----------
 
-- The amplifier's gain at PG is 52.9 dB at fast and 0.1 mA against the 60 dB
-  of its row, after three recorded attempts.
+- The amplifier's gain at PG is 53.5 dB at fast and 0.1 mA on the extracted
+  core against the 60 dB of its row, after three recorded attempts
+  (doc/attempts/).
 - PSRR at 1 MHz is near 0 dB against the stretch row's 20 dB.
 - The loop gain at 0.1 mA changes sign at DC at the slow crossings and in
   some mismatch samples.
-- A loop run at 20 mA with the aux biased on is not built.
+- The loop at PG with the aux's sink half held on at 20 mA has 3.0 degrees
+  of margin at 213 MHz at typ, 15.5 at slow and 8.8 at slow_cold, and
+  rings on by itself near 210 MHz at fast and fast_cold (project row
+  aux_on_margin, at least 45 degrees; .ci/run on a clean clone of commit
+  0aa982b, extracted core). The aux fires only for the 10 to 20 ns of a
+  load edge, so the ring ends as it lets go: it shows as the two short
+  ring cycles on the 1 to 20 mA edge, within the step rows.
 - Load edges of 100 ns exceed the 150 mV of the step rows (170.9 mV under,
   188.3 mV over at typ).

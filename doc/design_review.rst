@@ -95,10 +95,12 @@ nothing covers it yet, the column says so, and the item stands in
        that this state draws, and takes Middlebrook's loop gain at PG from
        a voltage and a current pulse, each against a run with no pulse. With
        the aux at rest the same method agrees with the AC analysis within
-       0.2 dB and 1.4 degrees from 10 MHz to 2 GHz (typ). The case holds:
-       with the sink half on at 20 mA the margin is 3.0 degrees at 213 MHz
-       at typ (``signoff sim`` of aux_on_loop at typ on the extracted core,
-       working tree after commit 6d6047a), and the row stands in
+       0.2 dB and 1.5 degrees from 10 MHz to 2 GHz at every corner. The
+       case holds: with the sink half on at 20 mA the margin is 3.0 degrees
+       at 213 MHz at typ, 15.5 at slow and 8.8 at slow_cold, and at fast
+       and fast_cold the loop rings on by itself near 210 MHz (.ci/run on a
+       clean clone of commit 0aa982b, extracted core). The push half on at
+       1 mA stays below 0 dB over the band. The row stands in
        ``signoff/pending``.
    * - S2
      - Power-up with EN high at fast and 0.1 mA. Below 0.9 V the amplifier

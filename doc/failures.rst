@@ -307,8 +307,14 @@ Aux-on loop
   the hold pulled PG to the deck's default of 0.5 V. Both values now pass
   through ngspice variables (set), which outlive the plots.
 - The model note above found the transistors ringing for two short cycles
-  on the 1 to 20 mA edge. The aux-on loop run (signoff sim at typ on the
-  extracted core) fits that ring: with the sink half on at
-  20 mA the loop at PG crosses 0 dB at 213 MHz with 3.0 degrees of margin.
-  No fix has been tried yet; the row aux_on_margin stands in
-  signoff/pending.
+  on the 1 to 20 mA edge. The aux-on loop run fits that ring: with the sink
+  half on at 20 mA the loop at PG crosses 0 dB at 213 MHz with 3.0 degrees
+  of margin at typ, and at fast and fast_cold it rings on by itself near
+  210 MHz (.ci/run on a clean clone of commit 0aa982b). No fix has been
+  tried yet; the row aux_on_margin stands in signoff/pending.
+- In that run the measure met the state that rings on by itself at fast
+  with the message that the loop gain had the wrong sign, because the
+  differences of the pulse runs from a ringing reference carry no loop
+  gain. The measure now looks at the reference run first and reports a
+  ring that grows as a margin below zero (the same raw files of that run,
+  measured again with the new code).

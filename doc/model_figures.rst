@@ -1,4 +1,4 @@
-.. Generated from run .ci/run on a clean clone of commit 5164453 by
+.. Generated from run .ci/run on a clean clone of commit 0aa982b by
    python3 -m kalreg.model_table build/ci_run/spec/model build/ci_run/spec/values.csv doc/model_figures.rst
    Edit the generator, not this file.
 

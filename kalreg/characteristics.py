@@ -194,7 +194,8 @@ def table(rows):
             found = summary(row)
             cells = [found["minimum"], found["typical"], found["maximum"], found["worst"], found["netlist"]]
         else:
-            cells = ["not in this run", "not in this run", "not in this run", "", ""]
+            # signoff writes no value for a row that failed to run, nor for one the run left out
+            cells = ["no value in this run", "no value in this run", "no value in this run", "", ""]
         lines.append(f"   * - {name}")
         lines += [f"     - {cell}".rstrip() for cell in [row.about, limit(row), *cells]]
     return lines
@@ -284,7 +285,7 @@ def main(arguments=None):
         return 2
 
     missing = [name for name, row in rows.items() if not row.values]
-    print(f"{options.out}: {len(rows) - len(missing)} rows from {options.values}, {len(missing)} not in this run")
+    print(f"{options.out}: {len(rows) - len(missing)} rows from {options.values}, {len(missing)} with no value in this run")
     return 0
 
 

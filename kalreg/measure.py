@@ -770,6 +770,32 @@ AUX_LOOP_BAND = (10e6, 2e9)
 AUX_LOOP_AGREE = (1.0, 5.0)
 
 
+def _settles(reference, voltage_run, half, floor=1e-3):
+    """Refuse a state that rings on by itself: no loop gain describes it, and its margin is below zero.
+
+    The reference run has no pulse. From 1 ns before the voltage run's pulse to the end, the swing of
+    v(pgc) about its mean in the second half of that window may not exceed the first half's and the floor.
+    """
+    pulse = voltage_run.get("pg").real - voltage_run.get("pgc").real
+    start = voltage_run.get("time").real[np.argmax(np.abs(pulse) > 0.01 * np.max(np.abs(pulse)))] - 1e-9
+    time, gate = reference.get("time").real, reference.get("pgc").real
+    stop = time[-1]
+    middle = (start + stop) / 2
+    swings = []
+    for low, high in ((start, middle), (middle, stop)):
+        inside = gate[(time >= low) & (time <= high)]
+        if len(inside) < 10:
+            raise MeasureError(f"the reference run with the {half} half on has too few points after the hold opens")
+        swings.append(float(np.max(inside) - np.min(inside)))
+    if swings[1] > max(swings[0], floor):
+        inside = (time >= middle) & (time <= stop)
+        wave = gate[inside] - np.mean(gate[inside])
+        turns = np.count_nonzero(np.diff(np.sign(wave)) != 0)
+        raise MeasureError(f"with the {half} half on, the loop rings on by itself with no pulse: v(pgc) swings "
+                           f"{1e3 * swings[0]:.3g} mV and then {1e3 * swings[1]:.3g} mV, near {turns / 2 / (stop - middle) / 1e6:.0f} MHz, "
+                           f"so its margin is below zero")
+
+
 def _aux_loop(plots, options):
     rest_ac = plots[0]
     frequency = np.logspace(math.log10(AUX_LOOP_BAND[0]), math.log10(AUX_LOOP_BAND[1]), 84)
@@ -786,6 +812,7 @@ def _aux_loop(plots, options):
     figures = [("rest_apart_db", apart_db), ("rest_apart_deg", apart_deg)]
     notes, margins = [], []
     for half, runs in (("sink", plots[4:7]), ("push", plots[7:10])):
+        _settles(runs[0], runs[1], half)
         loop = pulse_loop(*runs, frequency)
         highest = float(np.max(20 * np.log10(np.abs(loop))))
         figures.append((f"peak_{half}_db", highest))

@@ -58,8 +58,8 @@ def test_minimum_typical_maximum_and_worst(table):
 def test_stretch_and_missing_rows(table):
     found = rows(table)
     assert found["psrr (stretch)"][-1] == "extracted core"
-    assert found["overshoot"][2:5] == ["not in this run"] * 3
-    assert found["ramp_overshoot"][2:5] == ["not in this run"] * 3
+    assert found["overshoot"][2:5] == ["no value in this run"] * 3
+    assert found["ramp_overshoot"][2:5] == ["no value in this run"] * 3
     assert "- phase_margin: no value at slow, fast, fast_cold" in table
     assert "output_accuracy_mismatch: no value" not in table
 

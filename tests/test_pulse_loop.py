@@ -81,3 +81,19 @@ def test_too_short_a_window_fails():
     with pytest.raises(measure.MeasureError, match="50 ns or more"):
         measure.pulse_loop(_reference(), measure.Plot("cut", "tran", list(cut), cut, int(keep.sum()), False),
                            _current_run(), FREQUENCY)
+
+
+def _ringing_reference(growth):
+    time = _grid(4)
+    ring = 1e-3 * np.sin(2 * np.pi * 200e6 * time) * np.exp(growth * np.clip(time - 140e-9, 0, None))
+    zero = np.zeros_like(time)
+    return _plot(time, **{"v(pg)": ring, "v(pgc)": ring, "i(vinj)": zero, "i(viinj)": zero})
+
+
+def test_a_ring_that_grows_is_refused():
+    with pytest.raises(measure.MeasureError, match="rings on by itself"):
+        measure._settles(_ringing_reference(5e6), _voltage_run(), "sink")
+
+
+def test_a_ring_that_dies_away_passes():
+    measure._settles(_ringing_reference(-2e7), _voltage_run(), "sink")

@@ -20,7 +20,7 @@ The drawn core (kalreg_ea, kalreg_miller and kalreg_aux) is placed by `layout/ka
 
 ## Results
 
-These figures come from `.ci/run` on a clean clone of commit 5164453 (2026-12-24, 26 minutes), with kalreg_core simulated from its extraction and the other blocks from their schematics. The model's figures come from its block runs on the extracted core in the same run. That run ended in SIGNOFF PASS for signoff/kalreg.toml and SIGNOFF OPEN for signoff/kalreg_core.toml, whose core_gain row is listed in signoff/pending. The datasheet (doc/datasheet.rst) holds every row at every corner.
+These figures come from `.ci/run` on a clean clone of commit 0aa982b (2026-12-24, 31 minutes), with kalreg_core simulated from its extraction and the other blocks from their schematics. The model's figures come from its block runs on the extracted core in the same run. That run ended in SIGNOFF OPEN for both configurations: for signoff/kalreg.toml on the project row aux_on_margin, and for signoff/kalreg_core.toml on core_gain, both listed in signoff/pending. The datasheet (doc/datasheet.rst) holds every row at every corner.
 
 | Row | Limit | typ | Worst of the five corners | Status |
 |---|---|---|---|---|
@@ -40,9 +40,10 @@ These figures come from `.ci/run` on a clean clone of commit 5164453 (2026-12-24
 | Undershoot predicted by the model (project row) | at most 150 mV | 114.8 mV | 139.3 mV at slow | met |
 | PSRR at 1 MHz, 20 mA (stretch) | at least 20 dB | -0.34 dB | -0.49 dB at slow_cold | not met |
 | Output noise, 10 Hz to 1 MHz (stretch) | at most 200 uV | 74.4 uV | 83.8 uV at slow | met |
-| Amplifier gain at PG, core alone | at least 60 dB | 70.3 to 76.4 dB | 53.5 dB at fast, 0.1 mA | not met, pending |
+| Amplifier gain at PG, core alone | at least 60 dB | 70.3 to 76.4 dB | 53.5 dB at fast, 0.1 mA | not met, pending (three attempts) |
+| Phase margin at PG with the aux held on (project row, review S1) | at least 45 deg | 3.0 deg at 213 MHz, sink half on at 20 mA | rings on by itself near 210 MHz at fast and fast_cold | not met, pending |
 
-Every project row (aux slope gain and idle current, bounce, start-up before enable, step train, supply ramp) is met at every corner in the same run. The project row aux_on_margin (review case S1: phase margin at PG with the aux held on, at least 45 deg) came later than that run and is not met: 3.0 deg at 213 MHz at typ with the sink half on at 20 mA (`signoff sim` of aux_on_loop at typ on the extracted core, working tree after commit 6d6047a); it stands in signoff/pending.
+Every other project row (aux slope gain and idle current, bounce, start-up before enable, step train, supply ramp, the model's undershoot) is met at every corner in the same run. The project row aux_on_margin (review case S1) is not met.
 
 ## Getting started
 
@@ -83,6 +84,6 @@ The project needs `signoff`, the sign-off tool installed on the machine (`signof
 | `signoff/` | the locked limits, the project's configuration and the pending list |
 | `layout/` | the core's layout script, the own rule script and the picture script |
 | `tests/` | pytest cases, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | the design review, design failures, crossings, mismatch record and the layout picture |
+| `doc/` | the datasheet, design review, design failures, crossings, mismatch record, the attempt records of rows out of reach (doc/attempts/) and the layout picture |
 
 The IHP models come with the kit. ngspice, the kit and `signoff` are taken from the machine, and `.ci/run` fails at once where one of them is missing.
