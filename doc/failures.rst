@@ -79,6 +79,15 @@ Core
 - core_gain with VOUT free read 53 dB at fast, because the pass device's
   gain multiplies the 1 nA that PG feeds into its gate. The bench holds
   VOUT in AC with 1 F and reads 62 dB.
+- At slow_cold and fast_cold with 0.1 mA ngspice reaches core_gain's
+  operating point only through its transient fallback, in which the 1 F
+  kept VOUT at 0 V, so PG sat at ground and the bench gave no gain. The
+  bench now finds the operating point with VOUT free and then pins VOUT
+  at exactly that voltage with a source for the AC run. The two cold
+  corners read 75.5 and 73.3 dB at 0.1 mA. The other runs are within
+  0.2 dB of the 1 F hold, except slow at 0.1 mA, 79.9 dB then and 78.8 dB
+  now (.ci/run on a clean clone of commit 0aa982b against signoff sim
+  core_gain on the extracted core after commit 7f9f24d).
 
 - The first class-AB boost took its thresholds from fixed currents, an NMOS
   of 4 um from IB for one half and a PMOS of 16 um from vbp for the other.
