@@ -11,9 +11,10 @@
 * The core's VOUT port therefore sees VOUT plus a steady ramp: the sense
 * capacitors and Cc then carry the currents that a steady 10 mV/ns slope
 * gives them, while every small-signal change of VOUT still reaches the
-* core in full. The core's VOUT port touches only capacitor plates and
-* the Rz well (the kalreg_miller and kalreg_aux cells), so the ramp moves
-* no junction of the amplifier. The pass gate is fed the steady current
+* core in full. The core's VOUT port reaches no transistor, only capacitor
+* plates and the body terminal of Rz (the kalreg_miller and kalreg_aux
+* cells), for which the kit's rppd model has no diode; by the end of a run
+* the ramp has moved that port 3.3 V from VOUT. The pass gate is fed the steady current
 * that this state draws (measured with the gate held, run A), and a short
 * voltage pulse (run V) and a current pulse (run I) at the loop's break
 * give the two return ratios of Middlebrook's method over the
