@@ -319,8 +319,20 @@ Aux-on loop
   on the 1 to 20 mA edge. The aux-on loop run fits that ring: with the sink
   half on at 20 mA the loop at PG crosses 0 dB at 213 MHz with 3.0 degrees
   of margin at typ, and at fast and fast_cold it rings on by itself near
-  210 MHz (.ci/run on a clean clone of commit 0aa982b). No fix has been
-  tried yet; the row aux_on_margin stands in signoff/pending.
+  210 MHz (.ci/run on a clean clone of commit 0aa982b). Cause: the aux
+  current meets Rz in series with Cc at PG, so above their zero the aux
+  loop stays flat at 22 to 30 dB until the sense pole, and crosses near
+  200 MHz among the poles of Rz with the pass gate and of the two mirror
+  nodes. Fix: Rz from 810 to 230 ohm, which takes the margin to about 42
+  degrees at typ and leaves the undershoot at slow where it was; fast and
+  fast_cold stay below 45 degrees, and the row is recorded as out of reach
+  after three attempts (doc/attempts/aux_on_margin_1.rst to _3.rst).
+- Two of those attempts met the row and missed the undershoot: a 1 pF
+  capacitor from each sense node to its mirror's input gave 55.6 degrees or
+  more at every corner, but the undershoot at typ rose from 101 to 162 mV,
+  because that capacitor must charge through the different moves of its
+  two ends before the mirror conducts; a resistor in series with the sense
+  capacitors or a split sense bought margin only by delaying the aux.
 - In that run the measure met the state that rings on by itself at fast
   with the message that the loop gain had the wrong sign, because the
   differences of the pulse runs from a ringing reference carry no loop

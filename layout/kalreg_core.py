@@ -28,6 +28,7 @@ SPACE = {"M1": 0.18, "M2": 0.21, "M3": 0.21, "M4": 0.21, "M5": 0.21, "TM1": 1.64
 OUTPUT = "build/gds"
 AMPLIFIER = "cells/kalreg_ea.spice"  # sizes and nets of every drawn device
 AUXILIARY = "cells/kalreg_aux.spice"
+MILLER = "cells/kalreg_miller.spice"
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 
 # Drawn units and fingers per unit, where a device is not drawn as one PCell of its own ng
@@ -444,8 +445,9 @@ class Block:
 
 # MILLER NETWORK
 
-def draw_miller(layout):
+def draw_miller(layout, devices):
     block = Block(layout, "kalreg_miller")
+    rz = devices["XRZ"]
 
     # Cc is two plates in parallel, since one MIM may cover at most 5625 um2 (MIM.g)
     side = 57.735
@@ -461,7 +463,7 @@ def draw_miller(layout):
 
     # Rz, PG at its lower head
     rz_x, rz_y = 3.2, 12.0
-    pcell, transform = block.place("rppd", {"w": "2u", "l": "6u"}, rz_x, rz_y)
+    pcell, transform = block.place("rppd", {"w": f"{rz['w']:g}u", "l": f"{rz['l']:g}u"}, rz_x, rz_y)
     heads = sorted(block.shapes_of(pcell, transform, "M1"), key=lambda b: b.bottom)
     lower, upper = heads[0], heads[-1]
     block.nets.setdefault(("M1", "PG"), []).append(lower)
@@ -1214,7 +1216,7 @@ def main():
     layout.dbu = 0.001
 
     ea = draw_ea(layout, read_devices(AMPLIFIER))
-    miller = draw_miller(layout)
+    miller = draw_miller(layout, read_devices(MILLER))
     aux = draw_aux(layout, read_devices(AUXILIARY), ea.cell.dbbox().top)
     core = draw_core(layout, ea, miller, aux)
     problems = []
