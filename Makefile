@@ -9,7 +9,7 @@ SIM     := signoff sim $(CONFIG)
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: venv typ corner test check layout rules pex mc crossings model sweeps datasheet slow-edge
+.PHONY: venv typ corner test check layout rules pex mc crossings crossings-extracted model sweeps datasheet slow-edge
 
 venv: $(VENV)/installed
 
@@ -43,6 +43,11 @@ mc: venv
 crossings: venv
 	signoff sim benches/crossings.toml dc loop step step_train startup ramp --corner $(CROSSINGS) \
 	  --schematic --samples 0 -j $(JOBS) --out build/crossings
+
+# the same runs with kalreg_core from its extraction
+crossings-extracted: layout
+	signoff sim benches/crossings.toml dc loop step step_train startup ramp --corner $(CROSSINGS) \
+	  --samples 0 -j $(JOBS) --out build/crossings_extracted
 
 layout: venv
 	@if [ -z "$(PDK_ROOT)" ]; then echo "make layout: PDK_ROOT is not set" >&2; exit 2; fi

@@ -1,11 +1,11 @@
-.. Generated from run .ci/run on a clean clone of commit 0aa982b by
-   python3 -m kalreg.characteristics build/ci_run/spec/values.csv doc/characteristics.rst --run '.ci/run on a clean clone of commit 0aa982b'
+.. Generated from run signoff run on a clean clone of commit f05866a by
+   python3 -m kalreg.characteristics build/run_f05866a/spec/values.csv doc/characteristics.rst --run 'signoff run on a clean clone of commit f05866a'
    Edit the generator, not this file.
 
 Characteristics
 ===============
 
-These are the figures of run .ci/run on a clean clone of commit 0aa982b. The corners are typ (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 105 C), slow_cold (ss, 1.14 V, 0 C), fast (ff, 1.32 V, 105 C), fast_cold (ff, 1.32 V, 0 C).
+These are the figures of run signoff run on a clean clone of commit f05866a. The corners are typ (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 105 C), slow_cold (ss, 1.14 V, 0 C), fast (ff, 1.32 V, 105 C), fast_cold (ff, 1.32 V, 0 C).
 Minimum and maximum are taken over every corner, load and mismatch sample of a row, and typical
 is the typ corner alone. The worst value is the one with the least margin to its limit. A unit
 is given with the limit, and the last column tells which netlist the figure was simulated on.
@@ -63,25 +63,25 @@ Specification
    * - phase_margin
      - Phase margin of the whole loop at 0.1, 2 and 20 mA
      - at least 45 deg
-     - 77.28
-     - 77.28 (iload=100u) to 90.86 (iload=2m)
-     - 92.9
+     - 77.68
+     - 77.68 (iload=100u) to 95.58 (iload=2m)
+     - 102.9
      - typ iload=100u
      - extracted core
    * - undershoot
      - Undershoot, 1 to 20 mA step with 10 ns edges
      - at most 150 mV
-     - 115.9
-     - 122.1
-     - 141.1
+     - 100.1
+     - 114.8
+     - 142.2
      - slow
      - extracted core
    * - overshoot
      - Overshoot, 20 to 1 mA step with 10 ns edges
      - at most 150 mV
-     - 102.8
-     - 113.1
-     - 140.6
+     - 106.6
+     - 113.7
+     - 145.2
      - fast
      - extracted core
    * - load_regulation
@@ -103,17 +103,17 @@ Specification
    * - startup_time
      - Start-up from enable to within 2% of final
      - at most 10 us
-     - 2.415
-     - 3.459 to 3.822
-     - 5.149
+     - 2.408
+     - 3.46 to 3.82
+     - 5.146
      - slow_cold
      - extracted core
    * - startup_overshoot
      - Output overshoot during start-up
      - at most 50 mV
-     - 3.992e-07
-     - 4.321 to 7.287
-     - 7.287
+     - 1.101e-06
+     - 4.843 to 7.924
+     - 7.924
      - typ
      - extracted core
    * - bias_startup
@@ -127,25 +127,25 @@ Specification
    * - model_agreement
      - Model undershoot against the transistors, 1 to 20 mA step
      - at most 20 %
-     - 6.001
-     - 6.001
-     - 6.001
+     - 0.08659
+     - 0.08659
+     - 0.08659
      - typ
      - model, from block runs on the extracted core
    * - psrr (stretch)
      - PSRR at 1 MHz, 20 mA load, 1.2 V supply
      - at least 20 dB
-     - -0.4917
-     - -0.3412
-     - -0.09486
+     - -0.6353
+     - -0.4743
+     - -0.2207
      - slow_cold vdd=1.2
      - extracted core
    * - output_noise (stretch)
      - Output noise 10 Hz to 1 MHz, estimate from .noise
      - at most 200 uV
-     - 61.16
-     - 68.26 to 74.37
-     - 83.78
+     - 61.33
+     - 68.48 to 74.78
+     - 84.21
      - slow
      - extracted core
 
@@ -208,57 +208,57 @@ These rows hold cases of the design review that no row of the specification cove
    * - aux_on_margin
      - Phase margin at the pass gate with the aux held on by a 10 mV/ns slope, sink half at 20 mA and push half at 1 mA, least over the crossings from 10 MHz to 2 GHz (review S1)
      - at least 45 deg
-     - no value in this run
-     - no value in this run
-     - no value in this run
-     -
-     -
+     - 32.5
+     - 41.28
+     - 52.84
+     - fast_cold
+     - extracted core
    * - startup_before_en
      - Output before enable, with no load and with the resistive start-up loads (review R6, D3)
      - at most 0.01 V
-     - 2.787e-08
-     - 1.671e-06 to 7.761e-06
+     - 2.875e-08
+     - 1.672e-06 to 7.761e-06
      - 0.001475
      - fast
      - extracted core
    * - step_bounce
      - Bounce after the undershoot and after the overshoot, as a share of each (review R3, S1)
      - at most 33.3 %
-     - 2.411e-08
-     - 2.792 to 9.917
-     - 17.28
+     - 2.914e-08
+     - 3.46 to 9.774
+     - 17.54
      - fast_cold
      - extracted core
    * - step_light_bounce
      - Bounce after a 0.1 to 2 mA step and back, as a share of each excursion (review E4)
      - at most 33.3 %
-     - 9.864e-08
-     - 7.061 to 7.845
-     - 11.52
+     - 4.166e-07
+     - 8.136 to 8.499
+     - 12.04
      - fast_cold
      - extracted core
    * - step_recovery
      - Time from each load edge until the output stays within 1% (review S1)
      - at most 5 us
-     - 0.3409
-     - 0.3472 to 0.5977
-     - 0.6299
+     - 0.327
+     - 0.3298 to 0.521
+     - 0.6439
      - fast
      - extracted core
    * - step_train_undershoot
      - Worst dip below the DC level over a train of 1 <-> 20 mA steps every 1 us (review D2)
      - at most 150 mV
-     - 115.8
-     - 124.2
-     - 142.8
+     - 100
+     - 116.2
+     - 143.1
      - slow
      - extracted core
    * - step_train_overshoot
      - Worst rise above the DC level over the same train (review D2)
      - at most 150 mV
-     - 105.1
-     - 114.5
-     - 138.7
+     - 109.5
+     - 116.5
+     - 143.4
      - fast
      - extracted core
    * - ramp_function
@@ -272,16 +272,16 @@ These rows hold cases of the design review that no row of the specification cove
    * - ramp_overshoot
      - Output overshoot during a 10 us supply ramp with EN tied high (review S2)
      - at most 50 mV
-     - 2.947
-     - 7.09
-     - 40.15
+     - 3.697
+     - 7.729
+     - 41.27
      - fast_cold
      - extracted core
    * - model_undershoot
      - Undershoot that the model predicts for the 1 to 20 mA step with 10 ns edges, from the block runs at each corner
      - at most 150 mV
-     - 100.7
-     - 114.8
-     - 139.3
+     - 98.7
+     - 114.7
+     - 141.3
      - slow
      - model, from block runs on the extracted core

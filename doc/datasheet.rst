@@ -100,9 +100,9 @@ Operating conditions
 The step rows hold for 10 ns edges, as the specification asks. Slower
 edges are a weakness of the design. The aux holds the output's slope near
 its threshold, so a 100 ns edge walks the output past 150 mV before the
-main loop catches up: the transistors give 170.9 mV of
-undershoot and 188.3 mV of overshoot at typ with 100 ns edges (make
-slow-edge at typ on commit 5164453, extracted core). The model puts the limit of 150 mV near
+main loop catches up: the transistors give 172.2 mV of
+undershoot and 190.0 mV of overshoot at typ with 100 ns edges (make
+slow-edge at typ on commit f05866a, extracted core). The model puts the limit of 150 mV near
 100 ns but reads low there.
 
 With EN low the bias stops, PG is held at VDD, VOUT is discharged to VSS
@@ -142,10 +142,11 @@ large-signal current. The transistor step runs in the same bench.
 
 .. include:: model_figures.rst
 
-The model reproduces the first cycle of the ring on the rising edge, when
-the aux fires during the edge, drives PG below its new level and lets
-go. It rings less on the second cycle, so its undershoot reads low by
-6% at typ. The locked agreement row allows 20%.
+With Rz at 810 Ohm the transistors rang for two short cycles on the
+rising edge and the model, which reproduced only the first, read 6% low at
+typ. With Rz at 229 Ohm the output recovers from its first dip without a
+second one at typ, and the model's undershoot agrees with the transistors'
+within 0.1% at typ in the named run. The locked agreement row allows 20%.
 
 Curves
 ------
@@ -164,14 +165,15 @@ says so in its footer.
 .. image:: output_load.png
 
 The sweeps below are too long for transistors and come from the model at
-typ (``make sweeps`` at typ on commit 47699fe). Undershoot is lowest near
-18 ns edges. Faster edges beat the aux's firing delay.
-Slower edges keep the output's slope near the aux's threshold, so the main
-loop carries the step and the undershoot reaches about 147 mV at 100 ns,
-where the transistors give 170.9 mV. The aux's time constant and slope gain each move the undershoot
-by less than 10 mV over a factor of two either way. Below half the slope
-gain, the undershoot rises quickly. The phase margin falls to about 57 deg
-with no load, where only the 50 uA minimum-current sink keeps the pass
+typ (``make sweeps`` at typ on commit f05866a). Undershoot is lowest,
+near 99 mV, for edges of 18 to 32 ns. Faster edges beat the aux's firing
+delay. Slower edges keep the output's slope near the aux's threshold, so
+the main loop carries the step and the undershoot reaches 148.4 mV at
+100 ns, where the transistors give 172.2 mV. The aux's time constant
+moves the undershoot by about 5 mV over a factor of two either way. Half
+the slope gain raises it by 12 mV and a quarter by 40 mV. The phase
+margin falls to 55.9 deg with no load, where only the 50 uA
+minimum-current sink keeps the pass
 device's gm up.
 
 .. image:: model_sweeps.png
@@ -195,9 +197,15 @@ sign-off run named in the characteristics table, on the extracted core.
   the pass current at 1/128 limits the boost at light load.
 - Cc and Rz. Cc is two 5 pF cap_cmim plates (10.0 pF at typ, 9.0 to
   11.0 pF over the corners), which sets the main loop's unity gain. Rz is
-  one rppd of 2 um by 6 um (810 Ohm at typ, 731 to 899 Ohm over the
-  corners), above 1/gm of the pass device at light load, and it damps the
-  ring after a load step.
+  one rppd of 2 um by 1.5 um (229 Ohm at typ, 210 to 249 Ohm over the
+  corners). Rz also sets the aux loop: the aux current at PG meets Rz in
+  series with Cc, so the aux loop's gain near its crossing grows with Rz.
+  At 810 Ohm the loop with the aux on kept 3.0 degrees at typ and rang by
+  itself at fast; at 229 Ohm it keeps 32.5 to 52.8 degrees over the
+  corners, and a shorter Rz would add margin only by raising the undershoot
+  at slow (doc/attempts/aux_on_margin_1.rst). Below 1/gm of the pass device
+  at light load, Rz leaves a right half-plane zero above 100 MHz, far above
+  the main loop's unity gain.
 - Sense capacitors and time constant. Each aux half senses through a 1 pF
   cap_cmim (1.02 pF at typ, 0.92 to 1.12 pF over the corners) into a
   common-gate input. The model's fit to the aux's ramp runs puts the
@@ -230,11 +238,19 @@ The model's error budget, from the kit's mismatch coefficients and the
 drawn areas, puts the random offset at 13.8 mV (3 sigma) at typ, against a
 measured sigma of 3.8 mV over the samples. Details are in the mismatch
 record.
+That run predates commit f05866a, which took Rz from 810 to 230 Ohm. Rz
+carries no DC current and the aux did not change, so the output and the
+aux's idle current over the samples stand, but the phase margins over the
+samples were not measured again with the new Rz; at the corners the
+margin at 0.1 mA moved from 77.3 to 77.7 degrees at typ.
 
 At the four crossings of process, supply, temperature and passives (make
-crossings on commit aeb01d2, on the schematic), every row held except the phase margin at
-0.1 mA at the two slow crossings, for the same DC sign change. Details are
-in the crossings record.
+crossings and make crossings-extracted on commit f05866a, on the
+schematic and on the extracted core), every row held except the phase
+margin at 0.1 mA at the two slow crossings, for the same DC sign change.
+The step rows hold with the least room at ss, 1.14 V, 105 C with bcs
+passives on the extracted core: 148.3 mV of undershoot and 148.7 mV on
+the step train against 150 mV. Details are in the crossings record.
 
 Layout
 ------
@@ -255,12 +271,13 @@ Open items
 - PSRR at 1 MHz is near 0 dB against the stretch row's 20 dB.
 - The loop gain at 0.1 mA changes sign at DC at the slow crossings and in
   some mismatch samples.
-- The loop at PG with the aux's sink half held on at 20 mA has 3.0 degrees
-  of margin at 213 MHz at typ, 15.5 at slow and 8.8 at slow_cold, and
-  rings on by itself near 210 MHz at fast and fast_cold (project row
-  aux_on_margin, at least 45 degrees; .ci/run on a clean clone of commit
-  0aa982b, extracted core). The aux fires only for the 10 to 20 ns of a
-  load edge, so the ring ends as it lets go: it shows as the two short
-  ring cycles on the 1 to 20 mA edge, within the step rows.
-- Load edges of 100 ns exceed the 150 mV of the step rows (170.9 mV under,
-  188.3 mV over at typ).
+- The loop at PG with the aux's sink half held on at 20 mA has 41.3
+  degrees of margin at 165 MHz at typ, 52.8 at slow and 47.0 at
+  slow_cold, but 37.4 at fast and 32.5 at fast_cold (project row
+  aux_on_margin, at least 45 degrees; the named sign-off run, extracted
+  core). Three recorded attempts (doc/attempts/) found no setting that
+  meets it at the fast corners and keeps the undershoot at slow. The aux
+  fires only for the 10 to 20 ns of a load edge; at fast_cold the 1 to 20
+  mA edge shows one small second dip, 9 mV deep, 6 ns after the first.
+- Load edges of 100 ns exceed the 150 mV of the step rows (172.2 mV under,
+  190.0 mV over at typ).

@@ -100,8 +100,17 @@ nothing covers it yet, the column says so, and the item stands in
        at 213 MHz at typ, 15.5 at slow and 8.8 at slow_cold, and at fast
        and fast_cold the loop rings on by itself near 210 MHz (.ci/run on a
        clean clone of commit 0aa982b, extracted core). The push half on at
-       1 mA stays below 0 dB over the band. The row stands in
-       ``signoff/pending``.
+       1 mA stays below 0 dB over the band. The cause is Rz: the aux
+       current meets it in series with Cc at PG, so the aux loop stays
+       flat near 25 dB up to the sense pole. With Rz from 810 to 230 ohm
+       (commit f05866a) the margin is 41.3 degrees at 165 MHz at typ,
+       52.8 at slow, 47.0 at slow_cold, 37.4 at fast and 32.5 at
+       fast_cold (signoff run on a clean clone of that commit, extracted
+       core), and the undershoot at slow moved from 141.1 to 142.2 mV.
+       The row still misses at fast and fast_cold, and three recorded
+       attempts (doc/attempts/aux_on_margin_1.rst to _3.rst) found no
+       setting that meets it there and keeps the undershoot at slow, so
+       it stands in ``signoff/pending`` as out of reach.
    * - S2
      - Power-up with EN high at fast and 0.1 mA. Below 0.9 V the amplifier
        holds PG near ground, so VOUT follows VDD and overshoots by about

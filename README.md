@@ -20,30 +20,30 @@ The drawn core (kalreg_ea, kalreg_miller and kalreg_aux) is placed by `layout/ka
 
 ## Results
 
-These figures come from `.ci/run` on a clean clone of commit 0aa982b (2026-12-24, 31 minutes), with kalreg_core simulated from its extraction and the other blocks from their schematics. The model's figures come from its block runs on the extracted core in the same run. That run ended in SIGNOFF OPEN for both configurations: for signoff/kalreg.toml on the project row aux_on_margin, and for signoff/kalreg_core.toml on core_gain, both listed in signoff/pending. The datasheet (doc/datasheet.rst) holds every row at every corner.
+These figures come from `signoff run signoff/kalreg.toml` on a clean clone of commit f05866a (2026-12-24, 16 minutes for the rows, with kalreg_core simulated from its extraction and the other blocks from their schematics), and the core's own row from `signoff run signoff/kalreg_core.toml` on the same clone. The model's figures come from its block runs on the extracted core in the same run. Both configurations ended in SIGNOFF OPEN: signoff/kalreg.toml on the project row aux_on_margin, and signoff/kalreg_core.toml on core_gain, each listed in signoff/pending and recorded as out of reach after three attempts. The datasheet (doc/datasheet.rst) holds every row at every corner.
 
 | Row | Limit | typ | Worst of the five corners | Status |
 |---|---|---|---|---|
 | Output voltage, 0.1 to 20 mA | 0.864 to 0.936 V | 0.9005 to 0.9006 V | 0.9043 V at fast | met |
 | Output voltage, 30 mismatch samples | 0.864 to 0.936 V | 0.8941 to 0.9096 V | (typ only) | met |
-| Phase margin at 0.1, 2 and 20 mA | at least 45 deg | 77.3 to 90.9 deg | 77.3 deg at typ, 0.1 mA | met |
-| Undershoot, 1 to 20 mA in 10 ns | at most 150 mV | 122.1 mV | 141.1 mV at slow | met |
-| Overshoot, 20 to 1 mA in 10 ns | at most 150 mV | 113.1 mV | 140.6 mV at fast | met |
-| Step train, undershoot and overshoot | at most 150 mV | 124.2 and 114.5 mV | 142.8 mV at slow, 138.7 mV at fast | met |
-| Recovery to 1% after each edge | at most 5 us | 0.60 us | 0.63 us at fast | met |
+| Phase margin at 0.1, 2 and 20 mA | at least 45 deg | 77.7 to 95.6 deg | 77.7 deg at typ, 0.1 mA | met |
+| Undershoot, 1 to 20 mA in 10 ns | at most 150 mV | 114.8 mV | 142.2 mV at slow | met |
+| Overshoot, 20 to 1 mA in 10 ns | at most 150 mV | 113.7 mV | 145.2 mV at fast | met |
+| Step train, undershoot and overshoot | at most 150 mV | 116.2 and 116.5 mV | 143.1 mV at slow, 143.4 mV at fast | met |
+| Recovery to 1% after each edge | at most 5 us | 0.52 us | 0.64 us at fast | met |
 | Load regulation, 0.1 to 20 mA (slow) | at most 20 mV | | 0.14 mV | met |
 | Quiescent current (typ) | at most 150 uA | 116.0 uA | | met |
 | Start-up time | at most 10 us | 3.8 us | 5.1 us at slow_cold | met |
-| Start-up overshoot | at most 50 mV | 7.3 mV | 7.3 mV at typ | met |
+| Start-up overshoot | at most 50 mV | 7.9 mV | 7.9 mV at typ | met |
 | Bias start-up | at most 5 us | 1.0 us | 1.3 us at slow_cold | met |
-| Model agreement, undershoot (typ) | at most 20% | 6.0% (model 114.8 mV, transistors 122.1 mV) | | met |
-| Undershoot predicted by the model (project row) | at most 150 mV | 114.8 mV | 139.3 mV at slow | met |
-| PSRR at 1 MHz, 20 mA (stretch) | at least 20 dB | -0.34 dB | -0.49 dB at slow_cold | not met |
-| Output noise, 10 Hz to 1 MHz (stretch) | at most 200 uV | 74.4 uV | 83.8 uV at slow | met |
-| Amplifier gain at PG, core alone | at least 60 dB | 70.3 to 76.4 dB | 53.5 dB at fast, 0.1 mA | not met, pending (three attempts) |
-| Phase margin at PG with the aux held on (project row, review S1) | at least 45 deg | 3.0 deg at 213 MHz, sink half on at 20 mA | rings on by itself near 210 MHz at fast and fast_cold | not met, pending |
+| Model agreement, undershoot (typ) | at most 20% | 0.09% (model 114.7 mV, transistors 114.8 mV) | | met |
+| Undershoot predicted by the model (project row) | at most 150 mV | 114.7 mV | 141.3 mV at slow | met |
+| PSRR at 1 MHz, 20 mA (stretch) | at least 20 dB | -0.47 dB | -0.64 dB at slow_cold | not met |
+| Output noise, 10 Hz to 1 MHz (stretch) | at most 200 uV | 74.8 uV | 84.2 uV at slow | met |
+| Amplifier gain at PG, core alone | at least 60 dB | 70.3 to 75.9 dB | 53.5 dB at fast, 0.1 mA | not met, out of reach (three attempts) |
+| Phase margin at PG with the aux held on (project row, review S1) | at least 45 deg | 41.3 deg at 165 MHz, sink half on at 20 mA | 32.5 deg at 201 MHz at fast_cold, 37.4 deg at fast | not met, out of reach (three attempts) |
 
-Every other project row (aux slope gain and idle current, bounce, start-up before enable, step train, supply ramp, the model's undershoot) is met at every corner in the same run. The project row aux_on_margin (review case S1) is not met.
+Every other project row (aux slope gain and idle current, bounce, start-up before enable, step train, supply ramp, the model's undershoot) is met at every corner in the same run. The project row aux_on_margin (review case S1) is met at slow and slow_cold only; Rz went from 810 to 230 ohm in commit f05866a, which took it from 3.0 degrees at typ, and the three attempts recorded in doc/attempts/ found no setting that keeps 45 degrees at fast and fast_cold together with the undershoot at slow.
 
 ## Getting started
 
@@ -64,7 +64,8 @@ make check
 | `make rules` | the project's own measure of LU.b and the wide-line spacing on the drawn core |
 | `make pex` | extracts the core and runs loop, step and step_train at typical on it |
 | `make mc` | 200 mismatch samples of the output, phase margin and aux idle current at typ, slow_cold and fast, written to doc/mismatch.rst |
-| `make crossings` | dc, loop, step, step_train, startup and ramp at four crossings, from benches/crossings.toml |
+| `make crossings` | dc, loop, step, step_train, startup and ramp at four crossings on the schematic, from benches/crossings.toml |
+| `make crossings-extracted` | the same runs with kalreg_core from its extraction |
 | `make model FROM=1m TO=20m EDGE=10n CORNER=slow` | the Python model's predictions at one corner (undershoot, overshoot, recovery, phase margins, error budget, output noise), from block runs made at that corner on the extracted core |
 | `make datasheet RUN=build/signoff/kalreg RUN_NAME="..."` | the datasheet's characteristics table, model table and curves from a finished `signoff run`, written to doc/ |
 | `make sweeps` | the model's sweeps for the datasheet (undershoot against edge time and the aux's time constant and slope gain, phase margin against load), written to doc/model_sweeps.png |
