@@ -37,7 +37,7 @@ check: venv test layout rules
 CROSSINGS := ff_low_hot,ss_bcs_low_hot,ff_wcs_high_cold,ss_wcs_high_cold
 JOBS      := 8
 
-mc: venv
+mc: layout
 	python3 -m kalreg.mc --samples 200 --jobs $(JOBS)
 
 crossings: venv

@@ -63,7 +63,7 @@ make check
 | `make layout` | draws the core into build/gds/kalreg_core.gds (never committed) |
 | `make rules` | the project's own measure of LU.b and the wide-line spacing on the drawn core |
 | `make pex` | extracts the core and runs loop, step and step_train at typical on it |
-| `make mc` | 200 mismatch samples of the output, phase margin and aux idle current at typ, slow_cold and fast, written to doc/mismatch.rst |
+| `make mc` | 200 mismatch samples of the output, phase margin and aux idle current at typ, slow_cold and fast, with kalreg_core from its extraction, written to doc/mismatch.rst |
 | `make crossings` | dc, loop, step, step_train, startup and ramp at four crossings on the schematic, from benches/crossings.toml |
 | `make crossings-extracted` | the same runs with kalreg_core from its extraction |
 | `make model FROM=1m TO=20m EDGE=10n CORNER=slow` | the Python model's predictions at one corner (undershoot, overshoot, recovery, phase margins, error budget, output noise), from block runs made at that corner on the extracted core |
