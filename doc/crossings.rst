@@ -74,7 +74,8 @@ crossing.
 Every figure holds its row except the phase margin at 0.1 mA at the two
 slow crossings. There the loop bench reads -179 degrees at 0.01 Hz, so the
 loop gain at DC has changed sign and no margin can be taken. The same
-appears in 17 of 600 mismatch samples at 0.1 mA (doc/mismatch.rst), and at
+appears in 23 of the 600 mismatch samples at 0.1 mA over three corners
+(doc/mismatch.rst, make mc on commit 3dd2408), and at
 slow and 0.1 mA before the amplifier's boost outputs were stacked. The
 cause is a negative conductance at PG at light load, from leakage that the
 boost limiter modulates with PG. The case stays open in

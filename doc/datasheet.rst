@@ -229,20 +229,16 @@ Mismatch and crossings
 ----------------------
 
 Over 200 mismatch samples at each of typ, slow_cold and fast (make mc on
-commit bf96cb9, on the schematic, whose only uncommitted change was to the
-report script), the output stayed within 0.8759 to 0.9134 V at 0.1, 2 and
-20 mA, against the specification's 0.864 to 0.936 V, and the aux's idle
-current into PG stayed below 1 nA. The phase margin could not be taken in
-17 of the 600 samples at 0.1 mA, where the loop gain changes sign at DC.
-The model's error budget, from the kit's mismatch coefficients and the
-drawn areas, puts the random offset at 13.8 mV (3 sigma) at typ, against a
-measured sigma of 3.8 mV over the samples. Details are in the mismatch
-record.
-That run predates commit f05866a, which took Rz from 810 to 230 Ohm. Rz
-carries no DC current and the aux did not change, so the output and the
-aux's idle current over the samples stand, but the phase margins over the
-samples were not measured again with the new Rz; at the corners the
-margin at 0.1 mA moved from 77.3 to 77.7 degrees at typ.
+commit 3dd2408, with kalreg_core from its extraction), the output stayed
+within 0.8857 to 0.9130 V at 0.1, 2 and 20 mA, against the
+specification's 0.864 to 0.936 V, the phase margin stayed within 71.8 to
+100.7 degrees where it could be taken, and the aux's idle current into PG
+stayed below 1 nA. The phase margin could not be taken in 23 of the 600
+samples at 0.1 mA (8 at slow_cold, 15 at fast), where the loop gain
+changes sign at DC. The model's error budget, from the kit's mismatch
+coefficients and the drawn areas, puts the random offset at 13.8 mV (3
+sigma) at typ, against a measured sigma of 3.9 mV over the samples.
+Details are in the mismatch record.
 
 At the four crossings of process, supply, temperature and passives (make
 crossings and make crossings-extracted on commit f05866a, on the
