@@ -16,6 +16,10 @@ venv: $(VENV)/installed
 $(VENV)/installed: requirements.txt
 	python3 -m venv $(VENV)
 	$(VENV)/bin/python -m pip install --no-cache-dir -q --disable-pip-version-check -r requirements.txt
+	@# numpy's wheel still carries its deprecated distutils, whose compiler tables name GCC's native-CPU -march flag;
+	@# nothing here imports or compiles with it, so it goes, and the venv must hold no such flag
+	rm -rf $(VENV)/lib/python*/site-packages/numpy/distutils
+	@if grep -rlqs -e '-march=nativ[e]' $(VENV); then echo "make venv: the native-CPU -march flag is in $(VENV)" >&2; exit 1; fi
 	touch $@
 
 typ: layout
@@ -40,14 +44,14 @@ JOBS      := 8
 mc: layout
 	python3 -m kalreg.mc --samples 200 --jobs $(JOBS)
 
+CROSS := signoff sim benches/crossings.toml dc loop step step_train startup ramp --corner $(CROSSINGS) --samples 0 -j $(JOBS)
+
 crossings: venv
-	signoff sim benches/crossings.toml dc loop step step_train startup ramp --corner $(CROSSINGS) \
-	  --schematic --samples 0 -j $(JOBS) --out build/crossings
+	$(CROSS) --schematic --out build/crossings
 
 # the same runs with kalreg_core from its extraction
 crossings-extracted: layout
-	signoff sim benches/crossings.toml dc loop step step_train startup ramp --corner $(CROSSINGS) \
-	  --samples 0 -j $(JOBS) --out build/crossings_extracted
+	$(CROSS) --out build/crossings_extracted
 
 layout: venv
 	@if [ -z "$(PDK_ROOT)" ]; then echo "make layout: PDK_ROOT is not set" >&2; exit 2; fi

@@ -204,8 +204,9 @@ sign-off run named in the characteristics table, on the extracted core.
   itself at fast; at 229 Ohm it keeps 32.5 to 52.8 degrees over the
   corners, and a shorter Rz would add margin only by raising the undershoot
   at slow (doc/attempts/aux_on_margin_1.rst). Below 1/gm of the pass device
-  at light load, Rz leaves a right half-plane zero above 100 MHz, far above
-  the main loop's unity gain.
+  at light load, Rz leaves a right half-plane zero at 1/(2 pi Cc (1/gm -
+  Rz)), about 140 MHz by that formula with 1/gm at 340 Ohm (0.1 mA, 105
+  C), far above the main loop's unity gain.
 - Sense capacitors and time constant. Each aux half senses through a 1 pF
   cap_cmim (1.02 pF at typ, 0.92 to 1.12 pF over the corners) into a
   common-gate input. The model's fit to the aux's ramp runs puts the

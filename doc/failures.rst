@@ -323,13 +323,16 @@ Aux-on loop
   current meets Rz in series with Cc at PG, so above their zero the aux
   loop stays flat at 22 to 30 dB until the sense pole, and crosses near
   200 MHz among the poles of Rz with the pass gate and of the two mirror
-  nodes. Fix: Rz from 810 to 230 ohm, which takes the margin to about 42
-  degrees at typ and leaves the undershoot at slow where it was; fast and
+  nodes. Fix: Rz from 810 to 230 ohm, which takes the margin to 41.3
+  degrees at typ in the row's bench (signoff run on a clean clone of
+  commit f05866a) and leaves the undershoot at slow within 1.1 mV of
+  where it was; fast and
   fast_cold stay below 45 degrees, and the row is recorded as out of reach
   after three attempts (doc/attempts/aux_on_margin_1.rst to _3.rst).
 - Two of those attempts met the row and missed the undershoot: a 1 pF
   capacitor from each sense node to its mirror's input gave 55.6 degrees or
-  more at every corner, but the undershoot at typ rose from 101 to 162 mV,
+  more at every corner, but the undershoot at typ on the schematic rose
+  from 101 to 162 mV,
   because that capacitor must charge through the different moves of its
   two ends before the mirror conducts; a resistor in series with the sense
   capacitors or a split sense bought margin only by delaying the aux.

@@ -21,7 +21,8 @@ attempt 1 and by signoff sim step on the schematic:
   specification's 150 mV; with Rz at 810 ohm the same capacitors gave
   164.4 mV. The capacitor must be charged through the difference between
   the moves of the mirror input and the sense node before the mirror
-  conducts, which delays the turn-on by about 10 ns.
+  conducts: about 0.12 pC for a difference of 120 mV, some 10 ns of the
+  10 uA sense current by that estimate (not measured on its own).
 - 0.2 pF from VOUT to each mirror's input: 46.8 / 55.6 / 50.5 / 45.9 /
   41.3 degrees on the schematic; undershoot 131.8 mV at typ and 164.0 mV at
   slow.

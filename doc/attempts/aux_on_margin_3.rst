@@ -12,7 +12,7 @@ slower sense pole lowers the crossing below the mirror poles; a larger
 sense current makes the mirror nodes faster for the same slope gain.
 
 Changes tried, judged by the AC analysis of attempt 1 on the schematic
-(which read 3 to 6 degrees above the extracted core at the settings tried on both) and
+(which read 3 to 5 degrees above the extracted core at the settings tried on both) and
 by signoff sim step on the schematic, each with Rz at 138 ohm:
 
 - 2 kohm in series with each sense capacitor: 55.5 degrees at typ, 49.4 at
@@ -31,6 +31,6 @@ Reverted. The runs' folders are not kept.
 
 With attempts 1 and 2 this shows the row out of reach for this aux with
 the undershoot row held: the aux loop's flat gain G Rz gm / C_L, which the
-undershoot needs at slow, is 3 dB higher at fast and fast_cold, where the
-pass device's gm is higher, and no setting found keeps 45 degrees there.
+undershoot needs at slow, is about 3 dB above typ and 7 dB above slow at
+fast and fast_cold, where the pass device's gm is higher, and no setting found keeps 45 degrees there.
 The row stands in signoff/pending with its best figure.
