@@ -9,7 +9,7 @@ SIM     := signoff sim $(CONFIG)
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: venv typ corner test check layout rules pex mc crossings crossings-extracted model sweeps datasheet slow-edge
+.PHONY: venv typ corner test check layout rules pex mc crossings crossings-extracted model sweeps datasheet slow-edge edges
 
 venv: $(VENV)/installed
 
@@ -92,3 +92,7 @@ datasheet: venv
 
 slow-edge: layout
 	$(SIM) step_slow --corner $(CORNER) --samples 0
+
+# step_edge over edge time and load pair at every corner
+edges: layout
+	python3 -m kalreg.edges --jobs $(JOBS) --run "make edges on commit $$(git describe --always --dirty), $$(date -u +%Y-%m-%d)"

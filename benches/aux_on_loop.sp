@@ -13,7 +13,8 @@
 * gives them, while every small-signal change of VOUT still reaches the
 * core in full. The core's VOUT port reaches no transistor, only capacitor
 * plates and the body terminal of Rz (the kalreg_miller and kalreg_aux
-* cells), for which the kit's rppd model has no diode; by the end of a run
+* cells), for which the kit's rppd model has no diode. The large-error
+* path's discharge device has its own port, VDIS, on the true VOUT. By the end of a run
 * the ramp has moved that port 3.3 V from VOUT. The pass gate is fed the steady current
 * that this state draws (measured with the gate held, run A), and a short
 * voltage pulse (run V) and a current pulse (run I) at the loop's break
@@ -31,7 +32,7 @@ REN ens en 1k
 .param iload = 20m slope = -10e6 holdon = 0 pghold = 0.5 ibal = 0 vpulse = 0 ipulse = 0 vac = 0 iac = 0
 
 * REGULATOR OPENED AT THE PASS GATE, CORE'S VOUT PORT ON THE RAMP
-XCORE vdd 0 en vref vfb vcs pgc ib_ea ib_aux kalreg_core
+XCORE vdd 0 en vref vfb vcs pgc ib_ea ib_aux vout kalreg_core
 VSLOPE vcs vout pwl(0 0 20n 0 1.02u {slope*1u})
 VINJ pg pgc dc 0 ac {vac} pulse(0 {vpulse} 150n 20p 20p 60p 1)
 VIINJ 0 iinj 0

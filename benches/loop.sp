@@ -17,7 +17,7 @@ REN ens en 1k
 * REGULATOR OPENED AT THE PASS GATE
 * the injection source sits between the core's PG and the array's gate, so
 * the main loop and the local loops through Cc and the aux all cross it
-XCORE vdd 0 en vref vfb vout pgc ib_ea ib_aux kalreg_core
+XCORE vdd 0 en vref vfb vout pgc ib_ea ib_aux vout kalreg_core
 .param vac = 1 iac = 0
 VINJ pg pgc dc 0 ac {vac}
 IINJ 0 pgc dc 0 ac {iac}

@@ -9,7 +9,7 @@
 .include cells/kalreg_bias.spice
 .include cells/kalreg_supply_monitor.spice
 
-XCORE vdd 0 en vref vfb vout pg ib_ea ib_aux kalreg_core
+XCORE vdd 0 en vref vfb vout pg ib_ea ib_aux vout kalreg_core
 XPASS vdd 0 en pg vout ib_min kalreg_pass
 XDIV  vout vfb 0 kalreg_divider
 XBIAS vdd 0 en ib_ea ib_aux ib_min kalreg_bias

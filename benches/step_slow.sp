@@ -23,7 +23,11 @@ RLEAK load 0 1meg
 .control
 set num_threads=1
 save v(vout) i(vil)
-tran 1n 55u
+* Steps are held to 5 ns, not 1 ns as in the step deck. The solver still
+* shortens them around every edge, and on the step deck at typ (extracted
+* core) this moved undershoot and overshoot by under 0.5 mV at a third of
+* the run time.
+tran 1n 55u 0 5n
 let vout = v(vout)
 let iload = i(vil)
 write step.raw vout iload

@@ -6,7 +6,7 @@
 .include kalreg_supply_monitor.spice
 
 .subckt kalreg VDD VSS VREF EN VOUT
-XCORE VDD VSS EN VREF VFB VOUT PG IB_EA IB_AUX kalreg_core
+XCORE VDD VSS EN VREF VFB VOUT PG IB_EA IB_AUX VOUT kalreg_core
 XPASS VDD VSS EN PG VOUT IB_MIN kalreg_pass
 XDIV  VOUT VFB VSS kalreg_divider
 XBIAS VDD VSS EN IB_EA IB_AUX IB_MIN kalreg_bias

@@ -1,5 +1,5 @@
 * kalreg_ea
-.subckt kalreg_ea VDD VSS EN INN INP OUT IB
+.subckt kalreg_ea VDD VSS EN INN INP OUT IB FB NA VBP
 
 * BIAS
 XMB0  IB   IB   VSS VSS sg13_lv_nmos w=2u l=1u ng=2  ; sinks IB, 1 um fingers are the NMOS unit
@@ -28,6 +28,18 @@ XMS2  fb   vbp  VDD VDD sg13_lv_pmos w=5.5u l=8u ng=5
 XMDA  fa   fa   VDD VDD sg13_lv_pmos w=4u l=2u ng=2  ; fold diode, short enough for a fold pole near 10 MHz
 XMDB  fb   fb   VDD VDD sg13_lv_pmos w=4u l=2u ng=2
 
+* FOLD CLAMPS
+* A fold node whose pair side falls below the bleed current cuts its diode
+* off and rises to VDD, and it takes hundreds of ns to come back once the
+* error reverses. The large-error path then stayed on past zero error and
+* VOUT rang at 20 mA. Each clamp holds its fold node near where the diode
+* carries a quarter of its rest current, from a replica of diode and clamp.
+XMCA  VSS  vcl  fa  VDD sg13_lv_pmos w=1u l=1u ng=1  ; clamp, a few nA at rest
+XMCB  VSS  vcl  fb  VDD sg13_lv_pmos w=1u l=1u ng=1
+XMCR  cr   cr   VDD VDD sg13_lv_pmos w=16u l=2u ng=8  ; fold diode replica at a quarter of its density
+XMCS  vcl  vcl  cr  VDD sg13_lv_pmos w=1u l=1u ng=1  ; clamp replica
+XMCT  vcl  IB   VSS VSS sg13_lv_nmos w=1u l=4u ng=1  ; about 0.25 uA
+
 * OUTPUT
 * The pull-up is a single mirror device under a low-headroom cascode. Near VDD
 * the cascode drops out first and the mirror device alone keeps a gain of 75
@@ -51,21 +63,21 @@ XMKDB kd   fb   VDD VDD sg13_lv_pmos w=2u l=2u ng=1  ; half of I_b
 XMKDA kd   na   VSS VSS sg13_lv_nmos w=3u l=2u ng=3  ; against 1.5 I_a
 XMKDD kd   kd   kds VSS sg13_lv_nmos w=1u l=1u ng=1  ; stacked diode, like the output below
 XMKDE kds  kd   VSS VSS sg13_lv_nmos w=1u l=1u ng=1
-XMPDB kc   kd   kcs VSS sg13_lv_nmos w=10u l=1u ng=5  ; pull-down boost, x10
-XMPDS kcs  kd   VSS VSS sg13_lv_nmos w=10u l=1u ng=5  ; stacked, see below
-XMPDC OUT  vlimn kc VSS sg13_lv_nmos w=3u l=1u ng=1  ; caps it near the limiter current, wider for the drop across XMPDB
+XMPDB OUT  kd   kc  VSS sg13_lv_nmos w=10u l=1u ng=5  ; pull-down boost, x10
+XMPDS kc   kd   kcs VSS sg13_lv_nmos w=10u l=1u ng=5  ; stacked, see below
+XMPDC kcs  vlimn VSS VSS sg13_lv_nmos w=2u l=1u ng=1  ; caps it at the limiter current
 XMKUA ku   na   VSS VSS sg13_lv_nmos w=1u l=2u ng=1  ; half of I_a
 XMKUB ku   fb   VDD VDD sg13_lv_pmos w=6u l=2u ng=3  ; against 1.5 I_b
 XMKUD ku   ku   kus VDD sg13_lv_pmos w=2u l=1u ng=1  ; stacked diode
 XMKUE kus  ku   VDD VDD sg13_lv_pmos w=2u l=1u ng=1
-XMPUB kp   ku   kps VDD sg13_lv_pmos w=20u l=1u ng=10  ; pull-up boost, x10
-XMPUS kps  ku   VDD VDD sg13_lv_pmos w=20u l=1u ng=10
-XMPUC OUT  vlimp kp VDD sg13_lv_pmos w=6u l=1u ng=3  ; caps it near the limiter current, wider for the drop across XMPUB
+XMPUB OUT  ku   kp  VDD sg13_lv_pmos w=20u l=1u ng=10  ; pull-up boost, x10
+XMPUS kp   ku   kps VDD sg13_lv_pmos w=20u l=1u ng=10
+XMPUC kps  vlimp VDD VDD sg13_lv_pmos w=4u l=1u ng=2  ; caps it at the limiter current
 
-* The boost outputs are stacked pairs. A single device leaked at rest, and the
-* cap device, whose gate follows PG through the limiter, turned that leakage
-* into a negative conductance at PG that outweighed the mirrors' own at slow
-* and 0.1 mA, so the loop gain at DC changed sign.
+* The boost outputs are stacked pairs, and the cap devices sit at the rail end
+* of each stack. A cap device on PG, its gate following PG through the
+* limiter, turned the stack's leakage into a negative conductance at PG at
+* slow and 0.1 mA, and the loop gain at DC changed sign.
 
 * BOOST LIMITER
 * A replica of the pass array at 1/128 sets the boost ceiling, less 1 uA and

@@ -32,8 +32,15 @@ Block diagram
    EN ─ bias (beta multiplier + start-up) ───────┘   divider 1:5 (VFB = 5/6 VOUT)
    VDD, VREF ─ supply monitor ─ holds PG at VDD until VDD is in range
 
-The drawn core holds the amplifier (kalreg_ea), the Miller network
-(kalreg_miller) and the aux loop (kalreg_aux). The pass array
+The drawn core holds the amplifier (kalreg_ea), the large-error path
+(kalreg_large_error), the Miller network (kalreg_miller) and the aux loop
+(kalreg_aux). The large-error path is a second tier of the amplifier's
+class-AB boost. It compares the amplifier's two fold currents 2:1, so it is
+off at rest whatever the input pair's offset, and while one fold current
+exceeds twice the other it drives PG with the excess times a replica of the
+pass current, and sinks current at VOUT while the output stands high. Each
+fold node has a clamp that keeps it out of cut-off, so the path lets go as
+soon as the error reverses. The pass array
 (kalreg_pass), the divider, the bias and the supply monitor are schematic
 blocks of the same macro.
 

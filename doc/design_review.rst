@@ -239,3 +239,83 @@ which gave E1 to E4.
      - step_light bench (0.1 to 2 mA) with the project row
        ``step_light_bounce``; rows ``ramp_overshoot`` and
        ``startup_overshoot``.
+
+Review of the built macro
+-------------------------
+
+The macro that met every binding row was read again around each load edge,
+with edges of 30 ns to 1 us, a release to light load, a short and a supply
+step, before the next steps were planned. The plan for those steps was then
+read once against the same failure kinds. The cases below are the ones that
+the large-error path and the output discharge answer. The short, the supply
+step and the internal reference have their own later work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - After the aux's spike VOUT sits 70 to 100 mV low for about 100 ns
+       and recovers at 0.5 mV/ns, the first boost tier's 5 uA over Cc.
+       With 100 ns edges the aux holds the output's slope at its threshold
+       for the whole edge, and the step reaches 172 mV at typ.
+     - serious
+     - A second boost tier, kalreg_large_error, comparing the fold
+       currents 2:1, with a slope that follows the pass current through a
+       replica. Clamps keep the fold nodes out of cut-off, so the tier
+       lets go when the error reverses, and a soft start holds its
+       pull-down half off until the start-up is over.
+     - Project rows ``step_slow_undershoot``, ``step_slow_overshoot`` and
+       ``step_slow_bounce`` at every corner; ``make edges`` for edges of
+       10 ns to 10 us. Not met yet at every corner, see
+       ``signoff/pending`` and the three records of doc/attempts/.
+   * - G2
+     - A release from 20 mA to a light load overshoots past 150 mV at slow
+       and fast, because the pass device can only stop sourcing and the
+       charge left on C_L goes through the light load alone.
+     - serious
+     - A discharge device at VOUT (x120) driven by a copy of the pull-up
+       half's excess, which is zero at rest whatever the offsets.
+     - Project rows ``step_wide_undershoot``, ``step_wide_overshoot`` and
+       ``step_wide_bounce`` (0.1 to 20 mA, 10 ns edges) at every corner.
+       Not met yet at fast, see ``signoff/pending``.
+   * - G4
+     - At 0.1 mA at the slow crossings and in 23 of 600 mismatch samples
+       the loop gain at DC changes sign, because the first tier's cap
+       device sat on PG with its gate following PG through the limiter.
+     - serious
+     - The cap devices sit at the rail end of each boost stack. No device
+       on PG has a gate that follows PG.
+     - Row ``phase_margin`` at 0.1 mA; ``make mc`` and
+       ``make crossings-extracted`` still to be re-run on this design
+       (``signoff/pending``).
+   * - F1
+     - A large-error path of fixed slope (1.4 to 2 mS) puts the loop's
+       crossing at 5 to 6 MHz at 0.1 mA, above the pass device's pole,
+       with 11 to 13 degrees.
+     - serious
+     - The path's slope is the excess times the replica current over a
+       0.5 uA reference, about 7 at 0.1 mA, 12 at 1 mA and 114 at 20 mA
+       times 6.9 uS, below 2 pi Cc p2 / 1.7 at each load.
+     - Project row ``path_on_margin`` (path_on_loop bench: the path held
+       on by a 40 mV error at 0.1, 1 and 20 mA, both halves, every
+       corner). The pull-up half is read at every load. The pull-down
+       half's loop gain is negative at DC, because the replica follows PG,
+       so no margin is read for it yet (``signoff/pending``).
+   * - F2
+     - A window comparator at VFB reads the amplifier's offset as error
+       and would conduct at rest in a 3 to 5 sigma sample.
+     - serious
+     - The path compares the two fold currents in a 3:1 ratio, which are
+       equal at rest for any input offset.
+     - Project rows ``path_idle_current`` (at most 20 nA) and
+       ``path_idle_conductance`` (at most 1 nS) on the path_idle bench,
+       with the amplifier balanced and PG swept from 0.4 V to
+       VDD - 0.125 V, at every corner. The conductance is not met at fast
+       yet, and the path's idle current over mismatch in ``make mc`` is
+       still to be recorded (both in ``signoff/pending``).

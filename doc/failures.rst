@@ -342,3 +342,84 @@ Aux-on loop
   gain. The measure now looks at the reference run first and reports a
   ring that grows as a margin below zero (the same raw files of that run,
   measured again with the new code).
+
+Large-error path
+----------------
+
+- The first second tier clamped the larger fold copy at 0.5 uA. Its
+  comparison node starts from ground and the clamped excess charged it with
+  well under 1 uA, so the tier turned on about 80 ns after the edge began.
+  Its translinear input device sat in moderate inversion at 20 mA, the gain
+  there came out near 3700 in place of about 200, and the output rang in a
+  limit cycle of about 300 ns and 70 mV. The clamp went, the input device
+  is wide enough for weak inversion at 10 uA, and a 0.5 uA floor beside the
+  replica sets the gain at light load (doc/attempts/load_edges_1.rst and
+  _2.rst).
+- The output discharge first took its copy from the first tier's pull-up
+  node, whose 20 um stacks make it slow, and it turned on 60 to 100 ns
+  after the edge. It now copies the second tier's own comparison node.
+- A pull-up half twice as wide and a discharge mirror three times as wide
+  took the overshoot with 100 ns edges at fast to 139.2 mV, but the output
+  rang at 20 mA at typ. They were not kept.
+- Moving the first tier's cap devices to the rail end of their stacks
+  (review case G4) lowered core_gain at fast and 20 mA on the schematic
+  from 60.3 to 56.4 dB, because the stacks no longer shield PG from the cap
+  devices' drains. Fixed-gate cascodes on PG above both stacks gave
+  69.2 dB at 2 mA and 59.7 dB at 20 mA, but at 0.1 mA the bench's pinned
+  operating point landed on another state, with PG at 0.92 V. Holders on
+  the stacks' middle nodes gave 43 dB at 0.1 mA. Neither was kept, and
+  core_gain stays listed in signoff/pending.
+- The path's idle conductance at PG is 11.8 nS at fast against 1 nS
+  (path_idle bench on the schematic), 4.4 nS over most of the PG range.
+  At rest the pull-up comparison node sits 36 mV below VDD, where the
+  1.5 I_b source carries the other side's 0.5 I_a in triode, so the
+  0.13 um output stack leaks. Output stacks of 0.5 um made it worse
+  (35 nA and 13.9 nS), for a reason not traced yet, and were not kept.
+  Open in signoff/pending.
+- On the extracted core VOUT rang at about 2.7 MHz and 70 mV peak to peak
+  for 2 us after every edge up to 20 mA at typ (29.9% bounce with 100 ns
+  edges), and on the schematic for 1.5 us. Saving the fold nodes showed
+  the cause. A fold node whose pair side falls below the bleed current cuts
+  its diode off and rises to VDD, and after the error reverses it needs
+  hundreds of ns to come back. Meanwhile the second tier reads that fold
+  current as zero and stays on past zero error, and the two halves take
+  turns. Fix: a clamp on each fold node, biased from a replica of the
+  fold diode at a quarter of its density, which holds the node within
+  about 0.12 V of its rest voltage (doc/attempts/load_edges_4.rst).
+- With the pull-down half held on, the path_on_loop bench finds the loop
+  gain at PG negative at DC (-180 degrees at 0.01 Hz) at every load at typ
+  and at 0.1 and 1 mA at fast. The pass replicas of the first tier's
+  limiter and of the second tier sit in the core with their gates on PG,
+  so while either tier conducts there is a local positive feedback at PG,
+  stronger at DC than the saturated amplifier's own output conductance.
+  Broken at the core's PG port, that loop stays inside the driver and the
+  loop gain carries a pole in the right half-plane, which the measure
+  refuses. In copies of the bench with both replica gates moved to the
+  pass side of the break (ngspice runs outside signoff, schematic), the
+  DC sign is positive at every load. Those copies also showed the fold
+  saturation above as a held-on fault: before the clamps the pull-down half
+  kept 1 degree at fast and 0.1 mA and 10 degrees at 1 mA, and with them
+  59 and 97 degrees. At typ and 0.1 mA it keeps 16 degrees with the 0.5 uA
+  floor beside the replica, 30 with a third of it and 40 with none, so
+  most of the lag there comes from the amplifier and the first tier held
+  at 40 mV of error rather than from the second tier. Open in
+  signoff/pending.
+- A release from 1 to 0.1 mA with 100 ns edges at fast (step_edge on the
+  schematic, before the clamps) rang for three cycles near 4 MHz with
+  13.9% bounce. With the clamps and the wider discharge, the release from
+  20 to 0.1 mA in 10 ns at fast rings for about 1.5 us within 12 mV.
+- With the fold clamps in, startup_overshoot read 54.7 mV at slow_cold
+  against 50 mV (startup bench on the schematic). At start-up the error is
+  the whole output voltage, and as PG falls the replica lifts the pull-down
+  half's gain, so the half slammed PG down and VOUT rose to 0.9 V in about
+  100 ns and overshot. With that half's output held off the overshoot was
+  0.03 mV, and capping the replica current at about 8 uA did not help
+  (56.2 mV). A soft start now holds the pull-down half off after enable
+  until a 1.5 pF capacitor has charged, 5.9 us at fast and 9.7 us at
+  slow_cold, after the main loop has finished the start-up. A first delay
+  of about 4 us at slow_cold released the half during the start-up and
+  gave 20.5 mV. A second of 16.6 us was longer than the product needs.
+- Doubling the discharge copy on the pull-up comparison node raised the
+  overshoot with 100 ns edges at slow from 164.6 to 177.3 mV, because its
+  gates slow that node. The discharge device itself was made three times
+  as wide instead.

@@ -131,6 +131,26 @@ def subcircuit(path, name):
     raise BlockError(f"{path}: no subcircuit {name}")
 
 
+def flattened(path, name, nodes=None, prefix=""):
+    """Device lines of one .subckt with the netlist's own subcircuits expanded in place.
+
+    Inner nodes take the instance path as a prefix (XMIL.mid), ports take the outer node.
+    """
+    ports, lines = subcircuit(path, name)
+    _, defined = subcircuit_names(path)
+    outer = dict(zip(ports, nodes or ports))
+    found = []
+    for line in lines:
+        words = line.split()
+        plain = [word for word in words[1:] if "=" not in word]
+        connected = [outer.get(node, node if node == "0" else prefix + node) for node in plain[:-1]]
+        if words[0].lower().startswith("x") and plain and plain[-1].lower() in defined:
+            found += flattened(path, plain[-1], connected, f"{prefix}{words[0]}.")[1]
+        else:
+            found.append(" ".join([words[0], *connected, *words[1 + len(connected):]]))
+    return ports, found
+
+
 def subcircuit_names(path):
     names = re.findall(r"(?mi)^\.subckt\s+(\S+)", Path(path).read_text())
     return path, {name.lower() for name in names}
@@ -164,7 +184,7 @@ def size(value):
 
 def passives(runner, condition, decaps):
     """Rz, Cc and the sense capacitors, found in the core's netlist by what they connect, and the tile's decap, valued at the corner."""
-    ports, lines = subcircuit(runner.netlist, "kalreg_core")
+    ports, lines = flattened(runner.netlist, "kalreg_core")
     for port in ("PG", "VOUT"):
         if port not in ports:
             raise BlockError(f"kalreg_core has no port {port}")
@@ -278,7 +298,7 @@ def pass_caps(runner, condition, gates):
 CORE = f"""VSUP vdd 0 {{vdd}}
 VEN en 0 {{vdd}}
 VREF vref 0 {VREF}
-XCORE vdd 0 en vref vfb vout pg ib_ea ib_aux kalreg_core
+XCORE vdd 0 en vref vfb vout pg ib_ea ib_aux vout kalreg_core
 XBIAS vdd 0 en ib_ea ib_aux ib_min kalreg_bias
 XLMIN ib_min ib_min 0 0 sg13_lv_nmos w=2u l=1u ng=1
 .nodeset v(xbias.nbias)=0.24 v(xbias.pbias)={{vdd-0.49}} v(xbias.pcascode)={{vdd-0.63}}
@@ -378,7 +398,7 @@ def amplifier_op(runner, condition, gate):
         for name, _, params in instances(lines, model):
             devices[name.upper()] = (model, size(params["w"]), size(params["l"]))
     body = [f"VSUP vdd 0 {{vdd}}", "VEN en 0 {vdd}", f"VREF vref 0 {VREF}", f"VFB vfb 0 {VREF}",
-            f"VPG pg 0 {gate:.6f}", "XEA vdd 0 en vref vfb pg ib_ea kalreg_ea",
+            f"VPG pg 0 {gate:.6f}", "XEA vdd 0 en vref vfb pg ib_ea fb na vbp kalreg_ea",
             "XBIAS vdd 0 en ib_ea ib_aux ib_min kalreg_bias",
             "XLMIN ib_min ib_min 0 0 sg13_lv_nmos w=2u l=1u ng=1",
             "XLAUX ib_aux ib_aux 0 0 sg13_lv_nmos w=1u l=4u ng=1",

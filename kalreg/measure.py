@@ -264,7 +264,9 @@ def _edge_start(time, signal, middle):
     """
     low, high = float(np.min(signal)), float(np.max(signal))
     stop = int(np.searchsorted(time, middle))
-    moving = np.abs(np.diff(signal[:stop + 1])) > 1e-4 * (high - low)
+    # Any change above rounding counts as moving, because a 10 us edge moves the load by less
+    # than 1e-4 of its span in one 1 ns step, and ngspice steps far finer near a corner.
+    moving = np.abs(np.diff(signal[:stop + 1])) > 1e-9 * (high - low)
     flat = np.flatnonzero(~moving[:stop])
     return float(time[flat[-1] + 1]) if len(flat) else float(time[0])
 
@@ -411,7 +413,7 @@ def pulse_loop(reference, voltage_run, current_run, frequency, step=5e-12, befor
 # LOAD STEP
 
 def droop(time, vout, iload):
-    """Undershoot and overshoot (mV) of a 1 to 20 mA step and back, and bounce (mV), recovery (us) and ripple (mV) after each edge."""
+    """Undershoot and overshoot (mV) of a load step and back, and bounce (mV), recovery (us) and ripple (mV) after each edge."""
     time = _check_time(time, [vout, iload])
     vout = np.asarray(vout, dtype=float)
     iload = np.asarray(iload, dtype=float)
@@ -427,7 +429,8 @@ def droop(time, vout, iload):
     end = _edge_start(time, iload, later[0]) if len(later) else float(time[-1])
 
     # Levels are taken before an edge starts to move, and windows end there, because the output
-    # already moves during an edge. Recovery still counts from the midpoint.
+    # already moves during an edge. The peak is sought from the edge's start, because on an edge of
+    # microseconds the output dips early and then follows the load. Recovery still counts from the midpoint.
     figures = {"undershoot_mv": 0.0, "overshoot_mv": 0.0, "bounce_mv": [], "recovery_us": [], "ripple_mv": []}
     windows = (("undershoot_mv", time[0], rise, _edge_start(time, iload, fall)), ("overshoot_mv", rise, fall, end))
     for name, earliest, middle, stop in windows:
@@ -436,15 +439,16 @@ def droop(time, vout, iload):
             raise MeasureError(f"less than {before * 1e6:g} us of level before the edge of iload at {middle:.6g} s, or none after it")
         level = _mean(time, vout, start - before, start)
         times, values = _clip(time, vout, middle, stop)
+        _, moved = _clip(time, vout, start, stop)
         settled = _mean(time, vout, *_tail(middle, stop, 0.2))
         if name == "undershoot_mv":
-            peak = int(np.argmin(values))
-            depth = level - values[peak]
-            bounce = values[peak:].max() - settled
+            peak = int(np.argmin(moved))
+            depth = level - moved[peak]
+            bounce = moved[peak:].max() - settled
         else:
-            peak = int(np.argmax(values))
-            depth = values[peak] - level
-            bounce = settled - values[peak:].min()
+            peak = int(np.argmax(moved))
+            depth = moved[peak] - level
+            bounce = settled - moved[peak:].min()
         entered = _enters_for_good(times, values - settled, 0.01 * abs(settled))
         if entered is None:
             raise MeasureError(f"vout does not settle within 1% after the edge of iload at {middle:.6g} s")
@@ -830,6 +834,19 @@ def _aux_loop(plots, options):
     return figures, notes
 
 
+def _path_loop(plots, options):
+    figures, margins = [], []
+    for half, plot in zip(("pulldown", "pullup"), plots):
+        try:
+            found = phase_margin(plot.get("frequency"), plot.get("tloop"))
+        except MeasureError as error:
+            raise MeasureError(f"{half} half on: {error}") from None
+        margins.append(found.pm_deg)
+        figures += [(f"pm_{half}_deg", found.pm_deg), (f"ugf_{half}_hz", found.ugf_hz), (f"n_cross_{half}", found.n_cross)]
+    figures.append(("pm_on_deg", min(margins)))
+    return figures, []
+
+
 COMMANDS = {
     "dc": (_dc, ["dc.raw"]),
     "loop": (_loop, ["loop.raw"]),
@@ -843,6 +860,7 @@ COMMANDS = {
     "gain": (_gain, ["gain.raw"]),
     "aux": (_aux, ["aux.raw"]),
     "aux_loop": (_aux_loop, ["aux_rest_ac.raw"] + [f"aux_{state}_{run}.raw" for state in ("rest", "sink", "push") for run in "rvi"]),
+    "path_loop": (_path_loop, ["path_pulldown.raw", "path_pullup.raw"]),
 }
 
 

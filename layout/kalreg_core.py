@@ -28,6 +28,7 @@ SPACE = {"M1": 0.18, "M2": 0.21, "M3": 0.21, "M4": 0.21, "M5": 0.21, "TM1": 1.64
 OUTPUT = "build/gds"
 AMPLIFIER = "cells/kalreg_ea.spice"  # sizes and nets of every drawn device
 AUXILIARY = "cells/kalreg_aux.spice"
+LARGE_ERROR = "cells/kalreg_large_error.spice"
 MILLER = "cells/kalreg_miller.spice"
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 
@@ -117,6 +118,12 @@ def missing(block, units, drawn):
         raise RuntimeError(f"{block.name}: {', '.join(left)} of the schematic not drawn")
 
 
+def above(rows, deepest):
+    """Lowest base for a row whose straps reach level deepest, above the gate bars of rows."""
+    ceiling = max(device.gate.top for placed in rows for device in placed.values())
+    return snap(ceiling + 0.25 + 0.75 + 0.6 * deepest + 0.1)
+
+
 def width_of(unit):
     """Activ width of the kit's MOS PCell."""
     return unit["ng"] * (unit["l"] + 0.38) + 0.30
@@ -143,6 +150,7 @@ class Block:
         self.cell = layout.create_cell(name)
         self.name = name
         self.ports = {}
+        self.exits = {}  # more shapes of a port's net, for the level above
         self.nets = {}
         self.drawn_cuts = {}
 
@@ -223,8 +231,8 @@ class Block:
     def track(self, net, y, x1, x2, width=0.3):
         self.wire("M4", [(min(x1, x2), y), (max(x1, x2), y)], width, net)
 
-    def port(self, name, layer, x1, y1, x2, y2):
-        self.ports[name] = (layer, self.box(layer, x1, y1, x2, y2, name))
+    def port(self, name, layer, x1, y1, x2, y2, net=None):
+        self.ports[name] = (layer, self.box(layer, x1, y1, x2, y2, net or name))
 
     def free(self, layer, x, y, margin, net):
         """No shape of another net on layer within margin of the point."""
@@ -358,10 +366,9 @@ class Block:
             iterator.next()
         return boxes
 
-    def mos(self, kind, x, y, w, l, ng, gate, drain, source, levels=(0, 1)):
-        """Place a sg13_lv MOS with its Activ corner at (x, y), strap its gates into one Metal1 bar
-        above the device and its drains and sources onto Metal2 bars below it, drains on the
-        first of the two levels and sources on the second."""
+    def fingers(self, kind, x, y, w, l, ng):
+        """Place a sg13_lv MOS with its Activ corner at (x, y). Returns its Metal1 strips as
+        (left, bottom, right, top) and its gates as (left, top, right)."""
         pcell, transform = self.place(kind, {"w": f"{w:g}u", "l": f"{l:g}u", "ng": ng}, x, y)
         # the pmos PCell repeats its pin shapes on the drawing layers, so duplicates are dropped
         strips = sorted({(round(b.left, 3), round(b.bottom, 3), round(b.right, 3), round(b.top, 3))
@@ -370,8 +377,10 @@ class Block:
                         for b in self.shapes_of(pcell, transform, "GatPoly")})
         if len(strips) != ng + 1 or len(gates) != ng:
             raise RuntimeError(f"{self.name}: {kind} w={w} l={l} ng={ng} drew {len(strips)} strips and {len(gates)} gates")
+        return strips, gates
 
-        # gate bar
+    def gate_bar(self, strips, gates, net):
+        """Poly bar across the gate ends with its contacts, under a Metal1 bar on net."""
         # Below 0.5 um the contact heads of the drain and source reach past the gate end, so the
         # bar is lifted on a poly stub to keep the Metal1 space.
         left, right, top = gates[0][0], gates[-1][2], gates[0][1]
@@ -388,7 +397,14 @@ class Block:
             cx = start + index * 0.36
             self.box("Cont", cx, top + 0.07, cx + 0.16, top + 0.23)
         reach = max(contacts * 0.36 - 0.20 + 0.10, 0.32) / 2
-        gate_bar = self.box("M1", centre - reach, top, centre + reach, top + 0.30, gate)
+        return self.box("M1", centre - reach, top, centre + reach, top + 0.30, net)
+
+    def mos(self, kind, x, y, w, l, ng, gate, drain, source, levels=(0, 1)):
+        """Place a sg13_lv MOS with its Activ corner at (x, y), strap its gates into one Metal1 bar
+        above the device and its drains and sources onto Metal2 bars below it, drains on the
+        first of the two levels and sources on the second."""
+        strips, gates = self.fingers(kind, x, y, w, l, ng)
+        gate_bar = self.gate_bar(strips, gates, gate)
 
         # drain and source bars
         base = strips[0][1]
@@ -409,6 +425,32 @@ class Block:
             x1, x2 = min(centres[terminal]) - 0.3, max(centres[terminal]) + 0.3
             bars[terminal] = self.box("M2", x1, low, x2, high, net)
         return Mos(gate_bar, bars["D"], bars["S"], base, [(s[0] + s[2]) / 2 for s in strips], strips[0][3])
+
+    def power_mos(self, kind, x, y, w, l, ng, gate, drain, source, plate):
+        """Place a sg13_lv MOS for a large current. Every strip is widened on Metal1 and covered by
+        a Metal2 stripe along its length. The drain stripes run up past the gate bar into a Metal2
+        plate, the source stripes down into another below the device, each plate as tall as plate."""
+        strips, gates = self.fingers(kind, x, y, w, l, ng)
+        gate_bar = self.gate_bar(strips, gates, gate)
+        base, top = strips[0][1], strips[0][3]
+        drain_low, source_high = gate_bar.top + 0.3, base - 0.35
+        cuts = int((top - base - 0.29) / 0.48 + 1e-6) + 1
+        centres = [(x1 + x2) / 2 for x1, _, x2, _ in strips]
+        for index, cx in enumerate(centres):
+            net = drain if index % 2 else source
+            self.box("M1", cx - 0.15, base, cx + 0.15, top, net)
+            first = (base + top) / 2 - (cuts - 1) * 0.24
+            for cut in range(cuts):
+                cy = first + cut * 0.48
+                self.box("V1", cx - 0.095, cy - 0.095, cx + 0.095, cy + 0.095)
+            if index % 2:
+                self.box("M2", cx - 0.19, base, cx + 0.19, drain_low, net)
+            else:
+                self.box("M2", cx - 0.19, source_high, cx + 0.19, top, net)
+        left, right = centres[0] - 0.19, centres[-1] + 0.19
+        drain_plate = self.box("M2", left, drain_low, right, drain_low + plate, drain)
+        source_plate = self.box("M2", left, source_high - plate, right, source_high, source)
+        return Mos(gate_bar, drain_plate, source_plate, base, centres, top)
 
     def tap(self, kind, x, y, width, length, net):
         """Substrate (ptap1) or n-well (ntap1) tie strip with its corner at (x, y)."""
@@ -521,11 +563,6 @@ def draw_ea(layout, devices):
             x += width_of(unit) + gap
         return placed
 
-    def above(rows, deepest):
-        """Lowest base for a row whose straps reach level deepest, above the gate bars of rows."""
-        ceiling = max(device.gate.top for placed in rows for device in placed.values())
-        return snap(ceiling + 0.25 + 0.75 + 0.6 * deepest + 0.1)
-
     # NMOS BIAS, TAILS, LIMITER MIRROR AND PULL-DOWN
     a = row(3.5, 1.0, [
         ("XMT1", (0, 1)), ("XMT2", (0, 1)), ("XMB0", (0, 1)), ("XMBP", (0, 1)), ("XMBC", (0, 1)),
@@ -548,21 +585,22 @@ def draw_ea(layout, devices):
         heads[name] = sorted(block.shapes_of(pcell, transform, "M1"), key=lambda b: b.left)
 
     # CLASS-AB COMPARATOR AND PULL-DOWN BOOST
-    # XMNA and XMKUA sit between the three XMKDA units. The stacked diode and the stacked
-    # boost each put their two halves side by side, joined by a Metal2 bar, and the boost ends
-    # next to its cap device XMPDC at the right edge.
+    # XMNA and XMKUA sit between the three XMKDA units. The stacked diode and the boost stack
+    # each put their devices side by side, joined by Metal2 bars, in the order of the stack
+    # from OUT down to the cap device XMPDC, whose source takes the VSS bar at the right edge.
     n3 = row(16.0, 24.0, [
         ("XMKDA_1", (0, 2)), ("XMNA", (1, 2)), ("XMKDA_2", (0, 2)), ("XMKUA", (1, 2)), ("XMKDA_3", (0, 2)),
-        ("XMKDE", (1, 2)), ("XMKDD", (0, 1)), ("XMPDS", (0, 2)), ("XMPDB", (1, 0)), ("XMPDC", (0, 1)),
+        ("XMKDE", (1, 2)), ("XMKDD", (0, 1)), ("XMPDB", (1, 0)), ("XMPDS", (0, 1)), ("XMPDC", (1, 2)),
     ])
 
     # PMOS OUTPUT ROW
-    # Devices on OUT and the pull-up boost, next to the OUT track. XMRP is 5 um tall and stands
+    # Devices on OUT and the pull-up boost, next to the OUT track. The boost stack runs from
+    # its cap device XMPUC on VDD beside XMLP to XMPUB on OUT. XMRP is 5 um tall and stands
     # alone at the right end, where the mirror row above leaves room.
     replica_x = 57.5
     p0 = row(27.5, 1.0, [
         ("XMEN", (0, 2)), ("XMPC", (1, 2)), ("XMCU", (0, 1)), ("XMLP", (1, 2)),
-        ("XMPUC", (0, 1)), ("XMPUB", (1, 0)), ("XMPUS", (0, 2)), ("XMKUD", (0, 1)), ("XMKUE", (1, 2)),
+        ("XMPUC", (1, 2)), ("XMPUS", (0, 1)), ("XMPUB", (1, 0)), ("XMKUD", (0, 1)), ("XMKUE", (1, 2)),
     ], limit=replica_x - gap)
     replica = row(27.5, replica_x, [("XMRP", (0, 1))], limit=width - 2.0)["XMRP"]
 
@@ -576,8 +614,24 @@ def draw_ea(layout, devices):
         ("XMKUB_1", (0, 2)), ("XMKUB_2", (0, 2)), ("XMKUB_3", (0, 2)),
     ])
 
+    # FOLD CLAMPS
+    # XMCA and XMCB stand side by side over the gap between the fa and fb gate lines, each
+    # clamp's source strip over the end of its own line. XMCS and the replica diode follow.
+    clamp_x = snap(p1["XMLA"].gate.right - 0.5)
+    clamps = row(above([p1], 1), clamp_x, [
+        ("XMCA", (0, 1)), ("XMCB", (0, 1)), ("XMCS", (1, 0)), ("XMCR", (0, 1)),
+    ])
+    if clamps["XMCB"].strips[0] - 0.15 < p1["XMKDB"].gate.left:
+        raise RuntimeError("kalreg_ea: the XMCB source is not over the fb gate line")
+
+    # clamp bias sink, in the free corner left of the degeneration resistors
+    drawn.add("XMCT")
+    bias = units["XMCT"]
+    sink = block.mos(bias["kind"], 23.4, 11.0, bias["w"], bias["l"], bias["ng"],
+                     bias["gate"], bias["drain"], bias["source"], (0, 1))
+
     # PMOS BLEEDS, REFERENCES AND LIMITER CEILING
-    p2 = row(above([p1], 1), 1.0, [("XMS1", (0, 1)), ("XMPB", (0, 1))])
+    p2 = row(above([clamps], 1), 1.0, [("XMS1", (0, 1)), ("XMPB", (0, 1))])
     p3 = row(above([p2], 1), 1.0, [("XMS2", (0, 1)), ("XMPN", (0, 1))])
     p4 = row(above([p3], 1), 1.0, [("XMLC_1", (0, 1))])
     p5 = row(above([p4], 1), 1.0, [("XMLC_2", (0, 1))])
@@ -592,7 +646,7 @@ def draw_ea(layout, devices):
     # ROW BUSES
     def bus(net, device, index, x1, x2):
         low, high = level(device.base, index)
-        block.box("M2", x1, low, x2, high, net)
+        return block.box("M2", x1, low, x2, high, net)
 
     left_x, right_x = 0.45, width - 0.5
     bus("VSS", a["XMT1"], 1, 0.2, a["XMN2"].source.right)
@@ -607,14 +661,14 @@ def draw_ea(layout, devices):
     bus("sp", quad["XM1_1"], 1, quad["XM1_1"].source.left, sp_x + 0.3)
     bus("fa", quad["XM1_1"], 0, quad["XM1_1"].drain.left, quad["XM1_2"].drain.right)
     bus("kd", n3["XMKDA_1"], 0, n3["XMKDA_1"].drain.left, n3["XMKDD"].drain.right)
-    bus("VSS", n3["XMKDA_1"], 2, n3["XMKDA_1"].source.left, width - 0.3)
+    comparator_vss = bus("VSS", n3["XMKDA_1"], 2, sink.source.left, width - 0.3)
     bus("kds", n3["XMKDE"], 1, n3["XMKDE"].drain.left, n3["XMKDD"].source.right)
-    bus("kcs", n3["XMPDS"], 0, n3["XMPDS"].drain.left, n3["XMPDB"].source.right)
-    bus("kc", n3["XMPDB"], 1, n3["XMPDB"].drain.left, n3["XMPDC"].source.right)
+    bus("kc", n3["XMPDB"], 0, n3["XMPDB"].source.left, n3["XMPDS"].drain.right)
+    bus("kcs", n3["XMPDS"], 1, n3["XMPDS"].source.left, n3["XMPDC"].drain.right)
     block.box("M2", 0.2, 24.2, p0["XMKUE"].source.right, level(p0["XMEN"].base, 2)[1], "VDD")
-    bus("OUT", p0["XMEN"], 0, p0["XMEN"].drain.left, p0["XMPUC"].drain.right)
-    bus("kp", p0["XMPUC"], 1, p0["XMPUC"].source.left, p0["XMPUB"].drain.right)
-    bus("kps", p0["XMPUB"], 0, p0["XMPUB"].source.left, p0["XMPUS"].drain.right)
+    bus("OUT", p0["XMEN"], 0, p0["XMEN"].drain.left, p0["XMCU"].drain.right)
+    bus("kps", p0["XMPUC"], 1, p0["XMPUC"].drain.left, p0["XMPUS"].source.right)
+    bus("kp", p0["XMPUS"], 0, p0["XMPUS"].drain.left, p0["XMPUB"].source.right)
     bus("kus", p0["XMKUD"], 1, p0["XMKUD"].source.left, p0["XMKUE"].drain.right)
     rs_x = width - 1.5
     vlimn_x = middle(n3["XMPDC"].gate) - 0.15
@@ -626,6 +680,10 @@ def draw_ea(layout, devices):
     bus("nd", p1["XMLB_1"], 1, p1["XMLB_1"].drain.left, p1["XMLB_3"].drain.right)
     bus("fb", p1["XMDB_1"], 0, p1["XMDB_1"].drain.left, p1["XMDB_2"].drain.right)
     bus("ku", p1["XMKUB_1"], 0, p1["XMKUB_1"].drain.left, p1["XMKUB_3"].drain.right)
+    clamp_vss = bus("VSS", clamps["XMCA"], 0, clamps["XMCA"].drain.left, clamps["XMCB"].drain.right)
+    bus("cr", clamps["XMCS"], 0, clamps["XMCS"].source.left, clamps["XMCR"].drain.right)
+    bus("VDD", clamps["XMCR"], 1, clamps["XMCR"].source.left, width - 0.3)
+    sink_drain = bus("vcl", sink, 0, sink.drain.left - 1.6, sink.drain.right)
     for placed in (p2, p3, p4, p5):
         first = next(iter(placed.values()))
         bus("VDD", first, 1, 0.2, width - 0.3)
@@ -658,15 +716,20 @@ def draw_ea(layout, devices):
     gates("INN", quad["XM2_1"], quad["XM2_2"])
     gates("na", n3["XMKDA_1"], n3["XMNA"], n3["XMKDA_2"], n3["XMKUA"], n3["XMKDA_3"])
     diode(n3["XMNA"], "na")
-    gates("kd", n3["XMKDE"], n3["XMKDD"], n3["XMPDS"], n3["XMPDB"])
+    gates("kd", n3["XMKDE"], n3["XMKDD"], n3["XMPDB"], n3["XMPDS"])
     diode(n3["XMKDD"], "kd")
     gates("vbpc", p0["XMPC"], p0["XMCU"])
     diode(p0["XMPC"], "vbpc")
     gates("vlimp", p0["XMLP"], p0["XMPUC"])
-    gates("ku", p0["XMPUB"], p0["XMPUS"], p0["XMKUD"], p0["XMKUE"])
+    gates("ku", p0["XMPUS"], p0["XMPUB"], p0["XMKUD"], p0["XMKUE"])
     diode(p0["XMKUD"], "ku")
     gates("fa", p1["XMPU_1"], p1["XMLA"])
     gates("fb", p1["XMKDB"], p1["XMKUB_3"])
+    vcl_line = block.gates("vcl", clamps["XMCA"], clamps["XMCB"], clamps["XMCS"])
+    diode(clamps["XMCS"], "vcl")
+    replica_diode = clamps["XMCR"]
+    for x in replica_diode.strips[1::2]:
+        block.box("M1", x - 0.13, replica_diode.top, x + 0.13, replica_diode.gate.bottom + 0.1, "cr")
     gates("vbp", p2["XMS1"], p2["XMPB"])
     gates("vbp", p3["XMS2"], p3["XMPN"])
 
@@ -694,7 +757,8 @@ def draw_ea(layout, devices):
         ends[net].append(x)
 
     # RISERS: BIAS AND TAILS
-    block.link("IB", middle(a["XMB0"].drain), [("M2", at(a["XMB0"], "D")), ("M1", at(a["XMB0"], "G"))])
+    ib_exit = (middle(a["XMB0"].drain), 3.3)
+    block.link("IB", ib_exit[0], [("M2", at(a["XMB0"], "D")), ("M1", at(a["XMB0"], "G")), ("M4", ib_exit[1])])
     block.link("sp", a["XMT1"].strips[-1], [("M2", at(a["XMT1"], "D")), ("M2", at(quad["XM1_1"], "S"))])
     block.link("sp", sp_x, [("M2", at(quad["XM1_1"], "S")), ("M1", height(heads["XRD1"][-1]))])
     block.link("sn", quad["XM2_1"].strips[0], [("M2", at(a["XMT2"], "D")), ("M2", at(quad["XM2_1"], "S"))])
@@ -704,7 +768,8 @@ def draw_ea(layout, devices):
     vbp_column = (p2["XMS1"].gate.right + p2["XMPB"].gate.left) / 2
     block.link("vbp", vbp_column, [("M1", at(p2["XMS1"], "G")), ("M1", at(p3["XMS2"], "G")),
                                    ("M1", at(p4["XMLC_1"], "G")), ("M1", at(p5["XMLC_2"], "G"))])
-    block.link("vbp", p2["XMPB"].drain.right + 0.5, [("M2", at(p2["XMPB"], "D")), ("M1", at(p2["XMPB"], "G"))])
+    vbp_exit = (p2["XMPB"].drain.right + 0.5, at(p2["XMPB"], "D"))
+    block.link("vbp", vbp_exit[0], [("M2", vbp_exit[1]), ("M1", at(p2["XMPB"], "G")), ("M4", vbp_exit[1])])
     cross("vbpc", a["XMBC"].strips[-1], [("M2", at(a["XMBC"], "D"))])
     cross("vbpc", p0["XMPC"].strips[-1], [("M2", at(p0["XMPC"], "D")), ("M1", at(p0["XMPC"], "G"))])
 
@@ -744,16 +809,40 @@ def draw_ea(layout, devices):
     block.link("rs", rs_x, [("M2", at(replica, "S")), ("M2", at(p4["XMLC_1"], "D")), ("M2", at(p5["XMLC_2"], "D"))])
 
     # RISERS: OUT
+    # The port column stays over XMPUC, the one free column up through the mirror rows.
     out_x = p0["XMPUC"].strips[1]
     cross("OUT", a["XMNC2"].strips[-1], [("M2", at(a["XMNC2"], "D"))])
-    cross("OUT", n3["XMPDC"].strips[-1], [("M2", at(n3["XMPDC"], "D"))])
+    cross("OUT", n3["XMPDB"].strips[-1], [("M2", at(n3["XMPDB"], "D"))])
     cross("OUT", middle(replica.gate), [("M1", at(replica, "G"))])
-    cross("OUT", out_x, [("M2", at(p0["XMPUC"], "D"))])
-    block.wire("M3", [(out_x, at(p0["XMPUC"], "D")), (out_x, top - 0.3)], 0.3, "OUT")
+    cross("OUT", p0["XMCU"].strips[1], [("M2", at(p0["XMCU"], "D"))])
+    cross("OUT", p0["XMPUB"].strips[1], [("M2", at(p0["XMPUB"], "D"))])
+    cross("OUT", out_x, [])
+    block.wire("M3", [(out_x, tracks["OUT"]), (out_x, top - 0.3)], 0.3, "OUT")
     block.port("OUT", "M3", out_x - 0.3, top - 0.6, out_x + 0.3, top)
 
+    # RISERS: FOLD CLAMPS
+    # fa and fb drop from the clamp sources to their gate lines on short Metal2 stubs, so the
+    # fold nodes gain no Metal3. The sink below reaches VSS on the comparator row's bar.
+    for net, clamp, line in (("fa", clamps["XMCA"], p1["XMLA"].gate), ("fb", clamps["XMCB"], p1["XMKDB"].gate)):
+        x = clamp.strips[0]
+        block.via(x, height(line), "M1", "M2", net)
+        block.box("M2", x - 0.2, height(line), x + 0.2, clamp.source.top, net)
+    block.riser("VSS", [("M2", sink.source), ("M2", comparator_vss), ("M2", clamp_vss)], prefer=middle(sink.source))
+    block.riser("IB", [("M4", ib_exit[1]), ("M1", sink.gate)], prefer=middle(sink.gate))
+    block.riser("vcl", [("M2", sink_drain), ("M1", vcl_line)], prefer=middle(clamps["XMCS"].gate))
+
+    # EXITS TO THE LARGE-ERROR PATH
+    # fb and na leave on their channel tracks and vbp beside XMPB, on Metal4 at the right
+    # edge. IB leaves there too, under row a, beside the port at the left edge.
+    ends["fb"].append(width - 0.15)
+    ends["na"].append(width - 0.15)
     for net, xs in ends.items():
         block.track(net, tracks[net], min(xs), max(xs))
+    block.track("vbp", vbp_exit[1], vbp_exit[0], width - 0.15)
+    block.track("IB", ib_exit[1], ib_exit[0], width - 0.15)
+    for name, net, y in (("FB", "fb", tracks["fb"]), ("NA", "na", tracks["na"]), ("VBP", "vbp", vbp_exit[1])):
+        block.port(name, "M4", width - 0.6, y - 0.15, width, y + 0.15, net)
+    block.exits["IB"] = ("M4", dbox(width - 0.6, ib_exit[1] - 0.15, width, ib_exit[1] + 0.15))
 
     # INPUTS AND ENABLE TO THE LEFT EDGE
     inp = [middle(quad["XM1_1"].gate), middle(quad["XM1_2"].gate)]
@@ -767,10 +856,12 @@ def draw_ea(layout, devices):
     block.via(inn_x, at(quad["XM2_1"], "G"), "M1", "M4", "INN")
     block.track("INN", at(quad["XM2_1"], "G"), 0.3, inn_x)
     block.port("INN", "M4", 0.0, at(quad["XM2_1"], "G") - 0.15, 0.6, at(quad["XM2_1"], "G") + 0.15)
+    # EN also runs on to the right edge, for the soft start of the large-error path
     en = p0["XMEN"].gate
     block.via(middle(en), height(en), "M1", "M4", "EN")
-    block.track("EN", height(en), 0.3, middle(en))
+    block.track("EN", height(en), 0.3, width - 0.15)
     block.port("EN", "M4", 0.0, height(en) - 0.15, 0.6, height(en) + 0.15)
+    block.exits["EN"] = ("M4", dbox(width - 0.6, height(en) - 0.15, width, height(en) + 0.15))
     ib = a["XMT1"].gate
     block.port("IB", "M1", 0.0, ib.bottom, 0.6, ib.top)
 
@@ -782,7 +873,7 @@ def draw_ea(layout, devices):
     block.link("VSS", right_x, [("M4", 2.3), ("M2", level(n3["XMKDA_1"].base, 2)[1] - 0.15), ("M1", 21.5)])
     rows_vdd = [("M2", at(p1["XMPU_1"], "S"))] + [("M2", at(next(iter(placed.values())), "S")) for placed in (p2, p3, p4, p5)]
     block.link("VDD", left_x, [("M2", 25.0)] + rows_vdd + [("M4", top - 0.6)])
-    block.link("VDD", right_x, rows_vdd[1:] + [("M4", top - 0.6)])
+    block.link("VDD", right_x, rows_vdd[1:] + [("M2", at(clamps["XMCR"], "S")), ("M4", top - 0.6)])
     x = 2.5
     while x < width - 1.5:
         if block.free("M3", x, 1.8, 1.3, "VSS"):
@@ -1123,10 +1214,294 @@ def draw_aux(layout, devices, top):
     return block
 
 
+# LARGE-ERROR PATH
+
+def draw_large_error(layout, devices):
+    block = Block(layout, "kalreg_large_error")
+    units = split_units(devices)
+    drawn = set()
+    width = 46.0
+    gap = 1.0
+    left_x, right_x = 0.45, width - 0.5
+
+    def row(y, entries):
+        """Devices left to right from x = 1, or from the x an entry gives."""
+        placed = {}
+        x = 1.0
+        for name, levels, *start in entries:
+            unit = units[name]
+            if start:
+                if start[0] < x - 1e-6:
+                    raise RuntimeError(f"kalreg_large_error: {name} at {start[0]:.2f} um overlaps its left neighbour")
+                x = start[0]
+            if x + width_of(unit) > width - 0.6:
+                raise RuntimeError(f"kalreg_large_error: {name} ends at {x + width_of(unit):.2f} um, past the edge")
+            drawn.add(name)
+            placed[name] = block.mos(unit["kind"], x, y, unit["w"], unit["l"], unit["ng"],
+                                     unit["gate"], unit["drain"], unit["source"], levels)
+            x += width_of(unit) + gap
+        return placed
+
+    def bus(net, device, index, x1, x2):
+        low, high = level(device.base, index)
+        return block.box("M2", x1, low, x2, high, net)
+
+    # NMOS OUTPUT ROW
+    # The replica mirrors and the loop devices 1 and 2 sit at the left. The translinear
+    # devices 3 and 4, the discharge mirror and XMDO end at the right edge, next to the
+    # VOUT and VSS columns of the core.
+    discharge = devices["XMDO"]
+    discharge_x = snap(width - 0.6 - width_of(units["XMDO"]))
+    tail = ["XMTC2", "XMTC1", "XMTO2", "XMTO1", "XMDD"]
+    tail_x = discharge_x - sum(width_of(units[name]) + gap for name in tail)
+    n1 = row(3.5, [
+        ("XMUR", (0, 1)), ("XMUA", (0, 1)), ("XMTA", (0, 1)), ("XMTB", (0, 2)), ("XMTF", (2, 1)),
+        ("XMTC2", (0, 2), snap(tail_x)), ("XMTC1", (1, 0)), ("XMTO2", (0, 1)), ("XMTO1", (2, 0)), ("XMDD", (0, 1)),
+    ])
+    drawn.add("XMDO")
+    sink = block.power_mos("nmos", discharge_x, 3.5, discharge["w"], discharge["l"], int(discharge["ng"]),
+                           "dg", "VOUT", "VSS", 2.0)
+
+    # NMOS COMPARISON AND SOFT-START ROW
+    # XMSG stands under the tb riser of XMTC1, so its drain joins tb on that riser with one
+    # via. The reset and the two inverter halves sit to its left, between the td risers, each
+    # chained to the next on its own Metal2 level, and XMSR puts its drain on the lower level
+    # for that.
+    tb_x = snap(n1["XMTC1"].drain.center().x)
+    guard_x = snap(tb_x - 0.66)
+    n2 = row(above([n1], 1), [
+        ("XMUK2", (0, 1)), ("XMTK3", (0, 1)),
+        ("XMSI2", (0, 1), 14.39), ("XMSR", (2, 1), 16.2), ("XMSJ2", (0, 1), 18.4), ("XMSG", (0, 1), guard_x),
+    ])
+    if n2["XMSG"].drain.right > sink.drain.left - 1.0:
+        raise RuntimeError("kalreg_large_error: the comparison row runs into the XMDO drain plate")
+
+    # WELL EDGE
+    n_top = max(device.gate.top for placed in (n1, n2) for device in placed.values())
+    ptap_y = snap(n_top + 1.0)
+    well_bottom = ptap_y + 2.2
+    ntap_y = ptap_y + 3.0
+
+    # PMOS OUTPUT ROW
+    # XMUO1 stands over XMTO1, so one straight riser joins the two PG drains.
+    output_x = snap(tail_x) + sum(width_of(units[name]) + gap for name in tail[:3])
+    p1_names = ("XMUB", "XMUC", "XMUF", "XMDC2", "XMDC1", "XMUD2", "XMUD1")
+    p1_x = snap(output_x - sum(width_of(units[name]) + gap for name in p1_names))
+    p1 = row(snap(ntap_y + 4.1), [
+        ("XMUB", (0, 2), p1_x), ("XMUC", (0, 1)), ("XMUF", (1, 2)), ("XMDC2", (0, 1)), ("XMDC1", (3, 0)),
+        ("XMUD2", (0, 1)), ("XMUD1", (1, 0)), ("XMUO1", (1, 0)), ("XMUO2", (0, 2)), ("XMRR", (0, 2)),
+    ])
+
+    # PMOS COMPARISON AND REFERENCE ROW
+    # XMTK1 is held at 9.44 um, clear of XMUK1, so the drain risers of XMTP and XMTR find
+    # columns between the risers of the output rows below.
+    # XMSJ1 stands under the drain of XMSC, so one riser joins hold at both.
+    hold_x = snap(width - 4.5)
+    p2 = row(above([p1], 1), [
+        ("XMUK1", (0, 1)), ("XMTK1", (0, 1), 9.44), ("XMTP", (0, 1)), ("XMTR", (0, 1)),
+        ("XMSI1", (0, 1), 36.0), ("XMSJ1", (0, 1), snap(hold_x - 0.84)),
+    ])
+
+    # SOFT-START CHARGER
+    p3 = row(above([p2], 1), [("XMSC", (0, 1), snap(hold_x + 0.15 - width_of(units["XMSC"])))])
+    top = snap(max(device.gate.top for device in p3.values()) + 2.4)
+
+    # TIES AND WELL
+    for kind, y, net in (("ptap1", 0.1, "VSS"), ("ptap1", ptap_y, "VSS"), ("ntap1", ntap_y, "VDD"),
+                         ("ntap1", top - 1.9, "VDD")):
+        block.tap(kind, 0.3, y, width - 0.6, 1.0, net)
+    block.box("NWell", 0.0, well_bottom, width, top - 0.4)
+
+    # ROW BUSES
+    bus("VSS", n1["XMUR"], 1, 0.2, n1["XMTF"].source.right)
+    bus("ts", n1["XMTB"], 2, n1["XMTB"].source.left, n1["XMTC2"].source.right)
+    bus("tcx", n1["XMTC2"], 0, n1["XMTC2"].drain.left, n1["XMTC1"].source.right)
+    bus("tox", n1["XMTO2"], 0, n1["XMTO2"].drain.left, n1["XMTO1"].source.right)
+    bus("VSS", n1["XMTO2"], 1, n1["XMTO2"].source.left, sink.source.left + 0.2)
+    bus("VSS", n2["XMUK2"], 1, 0.2, n2["XMSG"].source.right)
+    en_n_bar = bus("en_n", n2["XMSI2"], 0, n2["XMSI2"].drain.left, middle(n2["XMSR"].gate) + 0.3)
+    reset_bar = bus("hold", n2["XMSR"], 2, n2["XMSR"].drain.left, middle(n2["XMSJ2"].gate) + 0.3)
+    ready_bar = bus("ready_n", n2["XMSJ2"], 0, n2["XMSJ2"].drain.left, n2["XMSG"].strips[0])
+    tk_bar = bus("tb", n2["XMTK3"], 0, n2["XMTK3"].drain.left, n2["XMTK3"].strips[-1] + 0.3)
+    bus("us", p1["XMUC"], 1, p1["XMUC"].source.left, p1["XMUD2"].source.right)
+    bus("dgx", p1["XMDC2"], 0, p1["XMDC2"].drain.left, p1["XMDC1"].source.right)
+    bus("ucx", p1["XMUD2"], 0, p1["XMUD2"].drain.left, p1["XMUD1"].source.right)
+    bus("uox", p1["XMUO1"], 0, p1["XMUO1"].source.left, p1["XMUO2"].drain.right)
+    bus("VDD", p1["XMUB"], 2, 0.2, width - 0.3)
+    rr_gate = middle(p1["XMRR"].gate)
+    pg_bar = bus("PG", p1["XMUO1"], 1, p1["XMUO1"].drain.left, rr_gate + 0.3)
+    bus("VDD", p2["XMUK1"], 1, 0.2, width - 0.3)
+    bus("VDD", p3["XMSC"], 1, 0.2, width - 0.3)
+    inverter_bar = bus("en_n", p2["XMSI1"], 0, p2["XMSI1"].drain.left, p2["XMSI1"].drain.right + 0.9)
+    ready_high = bus("ready_n", p2["XMSJ1"], 0, p2["XMSJ1"].drain.left, p2["XMSJ1"].drain.right + 0.9)
+    rr_bar = bus("rr", p1["XMRR"], 0, p1["XMRR"].drain.left, p1["XMRR"].drain.right + 1.2)
+    tp_bar = bus("rr", p2["XMTP"], 0, p2["XMTP"].strips[0] + 0.5, p2["XMTP"].drain.right)
+
+    # GATE LINES
+    def diode(device, net):
+        """Drain strips to the gate bar on Metal1."""
+        if len(device.strips) == 2:
+            x = device.strips[-1]
+            block.box("M1", x - 0.13, device.top, x + 0.13, device.gate.top, net)
+            block.box("M1", device.gate.right - 0.05, device.gate.bottom, x + 0.13, device.gate.top, net)
+            return
+        for x in device.strips[1::2]:
+            block.box("M1", x - 0.13, device.top, x + 0.13, device.gate.bottom + 0.1, net)
+
+    rr_line = block.gates("rr", n1["XMUA"], n1["XMTA"], n1["XMTB"])
+    diode(n1["XMTA"], "rr")
+    block.gates("tb", n1["XMTC2"], n1["XMTC1"], n1["XMTO2"], n1["XMTO1"])
+    diode(n1["XMTC1"], "tb")
+    block.gates("dg", n1["XMDD"], sink)
+    diode(n1["XMDD"], "dg")
+    na_line = block.gates("NA", n2["XMUK2"], n2["XMTK3"])
+    ua_line = block.gates("ua", p1["XMUB"], p1["XMUC"])
+    diode(p1["XMUB"], "ua")
+    block.gates("ub", p1["XMDC2"], p1["XMDC1"], p1["XMUD2"], p1["XMUD1"], p1["XMUO1"], p1["XMUO2"])
+    diode(p1["XMUD1"], "ub")
+    fb_line = block.gates("FB", p2["XMUK1"], p2["XMTK1"])
+    vbp_line = block.gates("VBP", p2["XMTP"], p2["XMTR"])
+
+    def flag(device, net, reach=0.75):
+        """Gate bar of a one-finger device drawn on to the left, so its riser clears the drain riser."""
+        gate = device.gate
+        return block.box("M1", gate.left - reach, gate.bottom, gate.right, gate.top, net)
+
+    guard_flag = flag(n2["XMSG"], "ready_n", 1.0)
+    enable_flag = flag(p2["XMSI1"], "EN")
+
+    # SUPPLY STRAPS AND LINKS
+    block.box("M4", 0.0, 0.0, width, 2.6, "VSS")
+    block.box("M4", 0.0, top - 2.3, width, top, "VDD")
+    n2_vss = sum(level(n2["XMUK2"].base, 1)) / 2
+    block.link("VSS", left_x, [("M4", 1.3), ("M2", 2.3), ("M2", n2_vss), ("M1", ptap_y + 0.5)])
+    vdd_rows = [("M2", sum(level(p1["XMUB"].base, 2)) / 2), ("M2", sum(level(p2["XMUK1"].base, 1)) / 2),
+                ("M2", sum(level(p3["XMSC"].base, 1)) / 2)]
+    for x in (left_x, right_x):
+        block.link("VDD", x, [("M1", ntap_y + 0.5)] + vdd_rows + [("M4", top - 0.6)])
+
+    # OUTPUT WIRING
+    # XMDO's drain plate is doubled on Metal3 over its whole length and reaches the lower
+    # edge through a wide riser at its left end. Its source plate drops into the VSS strap
+    # beside the riser, with at least one cut per finger on every level.
+    riser = 2.6
+    vout_x = sink.drain.left + 0.1 + riser / 2
+    block.via(sink.drain.center().x, sink.drain.center().y, "M2", "M3", "VOUT",
+              columns=int((sink.drain.width() - 0.29) / 0.48) + 1, rows=int((sink.drain.height() - 0.29) / 0.48) + 1)
+    block.box("M3", vout_x - riser / 2, 0.0, vout_x + riser / 2, sink.drain.top, "VOUT")
+    block.port("VOUT", "M3", vout_x - riser / 2, 0.0, vout_x + riser / 2, 0.6)
+    stacks = block.drop("VSS", 2.3, vout_x + riser / 2 + 0.6, sink.source.right - 0.25, "M2", "M4", rows=2)
+    if stacks < discharge["ng"]:
+        raise RuntimeError(f"kalreg_large_error: only {stacks} cuts join the XMDO source plate to the strap")
+    pg_x = block.riser("PG", [("M3", 0.2), ("M2", n1["XMTO1"].drain), ("M2", p1["XMUO1"].drain)], 0.6)
+    block.port("PG", "M3", pg_x - 0.3, 0.0, pg_x + 0.3, 0.6)
+    block.riser("PG", [("M2", pg_bar), ("M1", p1["XMRR"].gate)], prefer=rr_gate)
+
+    # TRACKS
+    # Metal4 over the well edge, one height per net. The four inputs leave at the left edge.
+    names = ["IB", "NA", "ud", "ua", "rr", "td", "tb", "dg", "ub", "FB", "VBP"]
+    tracks = {net: snap(n_top + 0.6 + 0.7 * index) for index, net in enumerate(names)}
+    spans = {net: [] for net in names}
+
+    def reach(net, *terminals, width=0.4, prefer=None):
+        spans[net].append(block.riser(net, list(terminals) + [("M4", tracks[net])], width, prefer))
+
+    reach("dg", ("M2", n1["XMDD"].drain))
+    reach("dg", ("M2", p1["XMDC1"].drain))
+    reach("tb", ("M2", n1["XMTC1"].drain), ("M2", n2["XMSG"].drain), prefer=tb_x)
+    reach("tb", ("M2", tk_bar), prefer=tk_bar.right)
+    reach("tb", ("M2", p2["XMTK1"].drain))
+    reach("ub", ("M2", p1["XMUD1"].drain))
+    reach("ub", ("M2", n2["XMUK2"].drain))
+    reach("ub", ("M2", p2["XMUK1"].drain))
+    reach("rr", ("M2", rr_bar), prefer=rr_bar.right)
+    reach("rr", ("M1", rr_line))
+    reach("rr", ("M2", tp_bar), prefer=tp_bar.right)
+    reach("td", ("M2", n1["XMTB"].drain))
+    reach("td", ("M1", n1["XMTF"].gate))
+    reach("td", ("M2", p2["XMTR"].drain))
+    reach("ua", ("M2", n1["XMUA"].drain))
+    reach("ua", ("M1", ua_line))
+    reach("ud", ("M2", n1["XMUR"].drain))
+    reach("ud", ("M2", p1["XMUC"].drain))
+    reach("ud", ("M1", p1["XMUF"].gate))
+    reach("IB", ("M1", n1["XMUR"].gate))
+    reach("NA", ("M1", na_line))
+    reach("FB", ("M1", fb_line))
+    reach("VBP", ("M1", vbp_line), ("M1", p3["XMSC"].gate))
+
+    # SOFT-START TRACKS
+    # Metal4 over the comparison row, right of the ends of the IB, NA and ua tracks, whose
+    # heights they share. EN runs below them all to its port at the left edge.
+    soft = {"EN": snap(n_top - 0.1), "ready_n": tracks["IB"], "hold": tracks["NA"], "en_n": tracks["ua"]}
+    soft_spans = {net: [] for net in soft}
+
+    def soft_reach(net, *terminals, prefer=None):
+        soft_spans[net].append(block.riser(net, list(terminals) + [("M4", soft[net])], 0.4, prefer))
+
+    soft_reach("EN", ("M1", n2["XMSI2"].gate))
+    soft_reach("en_n", ("M2", en_n_bar), ("M1", n2["XMSR"].gate))
+    soft_reach("hold", ("M2", reset_bar), ("M1", n2["XMSJ2"].gate))
+    soft_reach("ready_n", ("M2", ready_bar), ("M1", guard_flag), prefer=ready_bar.right - 0.2)
+    soft_reach("EN", ("M1", enable_flag), prefer=enable_flag.left + 0.2)
+    soft_reach("en_n", ("M2", inverter_bar), prefer=inverter_bar.right - 0.2)
+    soft_reach("ready_n", ("M2", ready_high), prefer=ready_high.right - 0.2)
+    hold_column = block.riser("hold", [("M2", p3["XMSC"].drain), ("M1", p2["XMSJ1"].gate), ("M4", soft["hold"])],
+                              prefer=hold_x)
+    soft_spans["hold"].append(hold_column)
+
+    for net in ("IB", "NA", "FB", "VBP"):
+        spans[net].append(0.3)
+    soft_spans["EN"].append(0.3)
+    for net, xs in spans.items():
+        block.track(net, tracks[net], min(xs), max(xs))
+    for net, xs in soft_spans.items():
+        block.track(net, soft[net], min(xs), max(xs))
+    for net in ("IB", "NA", "FB", "VBP"):
+        block.port(net, "M4", 0.0, tracks[net] - 0.15, 0.6, tracks[net] + 0.15)
+    block.port("EN", "M4", 0.0, soft["EN"] - 0.15, 0.6, soft["EN"] + 0.15)
+
+    # TIMING CAPACITOR
+    # The plate stands over the charger and above the block, clear of the tracks of the fast
+    # nodes. Its right edge keeps the wide-line space to the core's VDD column on Metal5, and
+    # a Metal5 leg down the left edge takes its lower plate to the VSS strap. The top plate
+    # reaches hold through a TopMetal1 tab and a via stack on the XMSC drain.
+    timing = devices["XCSH"]
+    side = timing["w"]
+    hold_y = height(p3["XMSC"].drain)
+    plate_x, plate_y = 0.2, snap(hold_y - 2.2)
+    lower, upper = block.mim(side, plate_x, plate_y, *timing["nodes"][:2])
+    block.box("M5", plate_x, 0.0, plate_x + 1.5, plate_y + 1.0, "VSS")
+    block.via(plate_x + 0.75, 1.3, "M4", "M5", "VSS", columns=2, rows=4)
+    block.via(hold_column, hold_y, "M3", "TM1", "hold")
+    block.box("TM1", upper.right - 0.5, hold_y - 0.82, hold_column + 0.82, hold_y + 0.82, "hold")
+
+    # STRAP VIAS
+    # Ties and the lower row's VSS bars join the strap wherever the risers leave room.
+    vss_bars = [(0.2, n1["XMTF"].source.right), (n1["XMTO2"].source.left, sink.source.left)]
+    x = 1.5
+    while x < width - 1.0:
+        stack = dbox(x - 0.2, 0.4, x + 0.2, 2.5)
+        if block.clear("M3", stack, "VSS", 0.25):
+            block.via(x, 0.6, "M1", "M4", "VSS")
+            if any(low + 0.2 <= x <= high - 0.2 for low, high in vss_bars):
+                block.via(x, 2.3, "M2", "M4", "VSS")
+                block.box("M3", x - 0.2, 0.4, x + 0.2, 2.5, "VSS")
+        if block.clear("M3", dbox(x - 0.2, top - 1.6, x + 0.2, top - 1.2), "VDD", 0.25):
+            block.via(x, top - 1.4, "M1", "M4", "VDD")
+        x += 2.0
+
+    block.port("VSS", "M4", 0.0, 0.0, 1.0, 2.6)
+    block.port("VDD", "M4", 0.0, top - 2.3, 1.0, top)
+    block.exits["VDD"] = ("M4", dbox(0.0, top - 2.3, width, top))
+    missing(block, units, drawn)
+    return block
+
+
 # CORE
 
-def draw_core(layout, ea, miller, aux):
-    """The three blocks, the supply straps across the whole core and the PG and VOUT tracks
+def draw_core(layout, ea, miller, aux, large_error):
+    """The four blocks, the supply straps across the whole core and the PG and VOUT tracks
     between the lower row and the Miller network."""
     core = Block(layout, "kalreg_core")
     ea_box = ea.cell.dbbox()
@@ -1134,7 +1509,11 @@ def draw_core(layout, ea, miller, aux):
     aux_x = ea_box.right + 2.0
     pg_y, vout_y = row_top + 0.9, row_top + 2.1
     miller_y = row_top + 3.0
-    width = snap(max(miller.cell.dbbox().right, aux_x + aux.cell.dbbox().right) + 0.5)
+    # the large-error path stands over the aux, right of the Miller network
+    le_x = snap(miller.cell.dbbox().right + 1.1)
+    le_y = snap(row_top + 3.2)
+    width = snap(max(miller.cell.dbbox().right, aux_x + aux.cell.dbbox().right,
+                     le_x + large_error.cell.dbbox().right) + 0.5)
 
     def put(block, x, y):
         core.cell.insert(db.DCellInstArray(block.cell.cell_index(), db.DTrans(x, y)))
@@ -1143,6 +1522,9 @@ def draw_core(layout, ea, miller, aux):
     ea_ports = put(ea, 0.0, 0.0)
     miller_ports = put(miller, 0.0, miller_y)
     aux_ports = put(aux, aux_x, 0.0)
+    le_ports = put(large_error, le_x, le_y)
+    if le_y + large_error.cell.dbbox().top > miller_y + miller.cell.dbbox().top:
+        raise RuntimeError("kalreg_core: the large-error path stands above the Miller network")
 
     # supply straps
     core.box("M4", 0.0, 0.0, width, 2.6, "VSS")
@@ -1171,6 +1553,50 @@ def draw_core(layout, ea, miller, aux):
     core.box("M5", sense.left, sense.bottom, sense.right, vout_y + 0.31, "VOUT")
     core.via(sense.center().x, vout_y, "M4", "M5", "VOUT")
 
+    # LARGE-ERROR PATH
+    # IB, FB, NA, VBP and EN climb the gap between the amplifier and the aux on Metal3 and run
+    # under the Miller network on Metal4 to the inputs of the large-error path. The EN column
+    # stands just inside the aux's left edge, where the aux has no Metal3.
+    exits = {"IB": ea.exits["IB"][1], "fb": ea_ports["FB"][1], "na": ea_ports["NA"][1], "vbp": ea_ports["VBP"][1],
+             "EN": ea.exits["EN"][1]}
+    inputs = {"IB": "IB", "fb": "FB", "na": "NA", "vbp": "VBP", "EN": "EN"}
+    for index, (net, start) in enumerate(exits.items()):
+        x = snap(ea_box.right + 0.3 + 0.6 * index)
+        end = le_ports[inputs[net]][1]
+        y1, y2 = height(start), height(end)
+        core.via(x, y1, "M3", "M4", net)
+        core.via(x, y2, "M3", "M4", net)
+        core.track(net, y1, start.right - 0.15, x)
+        core.wire("M3", [(x, y1), (x, y2)], 0.3, net)
+        core.track(net, y2, x, end.left + 0.15)
+
+    # PG straight down to its track
+    # A pin over the aux's PG tap joins it on Metal3 and shares its cuts, because a second
+    # array there would overlap them off their pitch.
+    pg_pin = le_ports["PG"][1]
+    if pg_pin.right <= tap.left or pg_pin.left >= tap.right:
+        core.via(pg_pin.center().x, pg_y, "M3", "M4", "PG", rows=2)
+    core.box("M3", pg_pin.left, pg_y - 0.4, pg_pin.right, pg_pin.top, "PG")
+
+    # XMDO drain to VDIS
+    # The drain carries up to a few mA and must stay apart from VOUT inside the core, so its
+    # riser turns into a Metal3 strip under the VOUT track, as tall as the space between the
+    # PG track and the block's VSS strap, and runs to its own port at the right edge.
+    drain = le_ports["VOUT"][1]
+    strip = (pg_y + 0.75, le_y - 0.25)
+    core.box("M3", drain.left, strip[0], drain.right, drain.top, "VDIS")
+    core.box("M3", drain.left, strip[0], width, strip[1], "VDIS")
+
+    # Supplies of the large-error path on Metal5, VSS from the aux's return spine and VDD
+    # from the aux's VDD sheet, both at the right edge.
+    le_vdd = large_error.exits["VDD"][1].moved(le_x, le_y)
+    vss_column = (aux_x + aux.cell.dbbox().right - 2.7, aux_x + aux.cell.dbbox().right - 0.3)
+    vdd_column = (vss_column[0] - 3.1, vss_column[0] - 0.6)
+    core.box("M5", vss_column[0], row_top - 6.0, vss_column[1], le_y + 2.6, "VSS")
+    core.via(sum(vss_column) / 2, le_y + 1.3, "M4", "M5", "VSS", columns=4, rows=4)
+    core.box("M5", vdd_column[0], row_top - 4.0, vdd_column[1], le_vdd.top, "VDD")
+    core.via(sum(vdd_column) / 2, height(le_vdd), "M4", "M5", "VDD", columns=4, rows=3)
+
     # PORTS
     left = {"EN": "EN", "VREF": "INN", "VFB": "INP", "IB_EA": "IB"}
     for name, pin in left.items():
@@ -1180,6 +1606,7 @@ def draw_core(layout, ea, miller, aux):
     core.port("VDD", "M4", 0.0, row_top - 2.3, 1.0, row_top)
     core.port("PG", "M4", width - 0.6, pg_y - 0.5, width, pg_y + 0.5)
     core.port("VOUT", "M4", width - 0.6, vout_y - 0.3, width, vout_y + 0.3)
+    core.port("VDIS", "M3", width - 0.6, strip[0], width, strip[1])  # under the VOUT port
     ib = aux_ports["IB"][1]
     core.box("M4", ib.left, ib.bottom, width, ib.top, "IB_AUX")
     core.port("IB_AUX", "M4", width - 0.6, ib.bottom, width, ib.top)
@@ -1208,7 +1635,7 @@ def label(layout, cell, ports):
 
 def main():
     os.makedirs(OUTPUT, exist_ok=True)
-    for name in ("kalreg_core", "kalreg_ea", "kalreg_miller", "kalreg_aux"):
+    for name in ("kalreg_core", "kalreg_ea", "kalreg_miller", "kalreg_aux", "kalreg_large_error"):
         if os.path.exists(os.path.join(OUTPUT, f"{name}.gds")):
             os.remove(os.path.join(OUTPUT, f"{name}.gds"))
     layout = db.Layout()
@@ -1218,11 +1645,12 @@ def main():
     ea = draw_ea(layout, read_devices(AMPLIFIER))
     miller = draw_miller(layout, read_devices(MILLER))
     aux = draw_aux(layout, read_devices(AUXILIARY), ea.cell.dbbox().top)
-    core = draw_core(layout, ea, miller, aux)
+    large_error = draw_large_error(layout, read_devices(LARGE_ERROR))
+    core = draw_core(layout, ea, miller, aux, large_error)
     problems = []
-    for block in (ea, miller, aux, core):
+    for block in (ea, miller, aux, large_error, core):
         problems += block.check_shorts()
-    for block in (ea, miller, aux):
+    for block in (ea, miller, aux, large_error):
         write_block(block, OUTPUT)
     label(layout, core.cell, core.ports)
     layout.write(os.path.join(OUTPUT, "kalreg_core.gds"))

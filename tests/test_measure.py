@@ -78,6 +78,54 @@ def test_loop_of_wrong_sign_fails():
         measure.phase_margin(frequency, -loop)
 
 
+def _write_halves(folder, pulldown, pullup):
+    for half, (frequency, loop) in (("pulldown", pulldown), ("pullup", pullup)):
+        rawfile.write_raw(folder / f"path_{half}.raw", {"frequency": frequency + 0j, "tloop": loop}, "AC Analysis")
+
+
+@pytest.mark.parametrize("weak_half", ["pulldown", "pullup"])
+def test_path_loop_takes_the_weaker_half(tmp_path, weak_half):
+    weak_frequency, weak_loop, weak = synthetic.three_pole_loop()
+    strong_frequency, strong_loop, strong = synthetic.two_pole_loop()
+    loops = {weak_half: (weak_frequency, weak_loop)}
+    strong_half = "pullup" if weak_half == "pulldown" else "pulldown"
+    loops[strong_half] = (strong_frequency, strong_loop)
+    _write_halves(tmp_path, loops["pulldown"], loops["pullup"])
+
+    found = figures(run(tmp_path, "path_loop", "path_pulldown.raw", "path_pullup.raw"))
+    assert found[f"pm_{weak_half}_deg"] == [pytest.approx(weak["pm_deg"], abs=0.05)]
+    assert found[f"pm_{strong_half}_deg"] == [pytest.approx(strong["pm_deg"], abs=0.05)]
+    assert found[f"ugf_{weak_half}_hz"] == [pytest.approx(weak["ugf_hz"], rel=1e-3)]
+    assert found[f"ugf_{strong_half}_hz"] == [pytest.approx(strong["ugf_hz"], rel=1e-3)]
+    assert found["pm_on_deg"] == [pytest.approx(weak["pm_deg"], abs=0.05)]
+
+
+def test_path_loop_least_over_every_crossing(tmp_path):
+    frequency, loop, expected = synthetic.two_crossing_loop()
+    _write_halves(tmp_path, synthetic.two_pole_loop()[:2], (frequency, loop))
+    found = figures(run(tmp_path, "path_loop"))
+    assert found["pm_pullup_deg"] == [pytest.approx(expected["pm_deg"], abs=1e-6)]
+    assert found["n_cross_pullup"] == [3]
+    assert found["pm_on_deg"] == [pytest.approx(expected["pm_deg"], abs=1e-6)]
+
+
+@pytest.mark.parametrize("spoil, words", [
+    (lambda loop: -loop, "pullup half on: loop gain phase"),
+    (lambda loop: loop / 1e6, "pullup half on: loop gain never crosses 0 dB"),
+])
+def test_path_loop_without_a_margin_fails(tmp_path, spoil, words):
+    frequency, loop, _ = synthetic.two_pole_loop()
+    _write_halves(tmp_path, (frequency, loop), (frequency, spoil(loop)))
+    assert words in failure(run(tmp_path, "path_loop"))
+
+
+def test_path_loop_missing_half_fails(tmp_path):
+    frequency, loop, _ = synthetic.two_pole_loop()
+    rawfile.write_raw(tmp_path / "path_pulldown.raw", {"frequency": frequency + 0j, "tloop": loop}, "AC Analysis")
+    message = failure(run(tmp_path, "path_loop"))
+    assert "cannot read" in message and "path_pullup.raw" in message
+
+
 # LOAD STEP
 
 @pytest.mark.parametrize("binary", [True, False])
@@ -106,6 +154,14 @@ def test_step_level_is_taken_on_the_base_load():
     found = measure.droop(vectors["time"], vectors["vout"], vectors["iload"])
     assert found["undershoot_mv"] == pytest.approx(expected["undershoot_mv"], abs=0.01)
     assert found["overshoot_mv"] == pytest.approx(expected["overshoot_mv"], abs=0.01)
+
+
+def test_slow_edge_peaks_before_its_midpoint():
+    vectors, expected = synthetic.slow_step()
+    found = measure.droop(vectors["time"], vectors["vout"], vectors["iload"])
+    assert found["undershoot_mv"] == pytest.approx(expected["undershoot_mv"], abs=0.01)
+    assert found["overshoot_mv"] == pytest.approx(expected["overshoot_mv"], abs=0.01)
+    assert found["bounce_mv"] == pytest.approx(expected["bounce_mv"], abs=0.01)
 
 
 def test_flipped_step_differs():

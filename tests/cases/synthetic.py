@@ -90,6 +90,22 @@ def load_step(flip=False, repeat=False, unloaded=False):
     return {"time": time, "vout": vout, "iload": iload}, expected
 
 
+def slow_step():
+    """1 to 20 mA over 10 us from 5 us and back over 10 us from 30 us, sampled every 1 ns.
+
+    Each 1 ns sample moves the load by less than 1e-4 of its span. On the rise vout dips 16 mV below
+    0.900 V 300 ns after the edge starts, follows the load 4.5 mV low and settles at 0.8995 V. On the
+    fall it peaks 10 mV above 0.8995 V 300 ns after the edge starts, follows 4 mV high and settles
+    at 0.900 V. Both peaks lie well before the edges' midpoints, and neither is followed by a bounce.
+    """
+    time = np.arange(0, 55e-6 + 0.5e-9, 1e-9)
+    iload = _ramps(time, [(0, 1e-3), (5e-6, 1e-3), (15e-6, 20e-3), (30e-6, 20e-3), (40e-6, 1e-3), (55e-6, 1e-3)])
+    vout = _ramps(time, [
+        (0, 0.900), (5e-6, 0.900), (5.3e-6, 0.884), (6e-6, 0.895), (15e-6, 0.895), (16e-6, 0.8995),
+        (30e-6, 0.8995), (30.3e-6, 0.9095), (31e-6, 0.9035), (40e-6, 0.9035), (41e-6, 0.900), (55e-6, 0.900)])
+    return {"time": time, "vout": vout, "iload": iload}, {"undershoot_mv": 16.0, "overshoot_mv": 10.0, "bounce_mv": [0.0, 0.0]}
+
+
 def step_train(dips=((1, 120.0), (4, 90.0)), peaks=((2, 70.0), (5, 110.0)), edges=13):
     """1 <-> 20 mA every 1 us from 3 us, ending on a 20 mA plateau, with dips and peaks of known size.
 

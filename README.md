@@ -1,6 +1,6 @@
 # kalreg
 
-kalreg is a capacitor-less LDO hard macro for the 0.9 V core rail of an accelerator tile on IHP SG13G2. It regulates from a 1.14 to 1.32 V supply over 0 to 105 C and holds a 1 to 20 mA load step within 150 mV with only 300 pF of on-chip decoupling. The main loop is a Miller-compensated amplifier (an NMOS pair folded into PMOS mirrors with a cascoded output and an error-driven class-AB boost) driving a PMOS pass array. An auxiliary loop senses dv/dt at the output and sinks or sources pass-gate current directly, only during fast edges.
+kalreg is a capacitor-less LDO hard macro for the 0.9 V core rail of an accelerator tile on IHP SG13G2. It regulates from a 1.14 to 1.32 V supply over 0 to 105 C and holds a 1 to 20 mA load step within 150 mV with only 300 pF of on-chip decoupling. The main loop is a Miller-compensated amplifier (an NMOS pair folded into PMOS mirrors with a cascoded output and an error-driven class-AB boost) driving a PMOS pass array. An auxiliary loop senses dv/dt at the output and sinks or sources pass-gate current directly, only during fast edges. A large-error path, a second tier of the class-AB boost, reads the amplifier's fold-current imbalance and drives PG with a slope that follows the pass current through a replica, and sinks current at VOUT while the output stands high after a release. It is off at rest whatever the input pair's offset.
 
 ```
  VDD ──────────────┬─────────────────────────────┬──────────────┐
@@ -16,7 +16,7 @@ kalreg is a capacitor-less LDO hard macro for the 0.9 V core rail of an accelera
  VDD, VREF ─ supply monitor ─ holds PG at VDD until VDD is in range
 ```
 
-The drawn core (kalreg_ea, kalreg_miller and kalreg_aux) is placed by `layout/kalreg_core.py` and simulated from its extraction in every bench. The pass array, divider, bias and supply monitor stay schematic.
+The drawn core (kalreg_ea, kalreg_large_error, kalreg_miller and kalreg_aux) is placed by `layout/kalreg_core.py` and simulated from its extraction in every bench. The pass array, divider, bias and supply monitor stay schematic.
 
 ## Results
 
@@ -69,6 +69,7 @@ make check
 | `make model FROM=1m TO=20m EDGE=10n CORNER=slow` | the Python model's predictions at one corner (undershoot, overshoot, recovery, phase margins, error budget, output noise), from block runs made at that corner on the extracted core |
 | `make datasheet RUN=build/signoff/kalreg RUN_NAME="..."` | the datasheet's characteristics table, model table and curves from a finished `signoff run`, written to doc/ |
 | `make sweeps` | the model's sweeps for the datasheet (undershoot against edge time and the aux's time constant and slope gain, phase margin against load), written to doc/model_sweeps.png |
+| `make edges` | undershoot, overshoot and bounce of 1 <-> 20 mA steps with edges from 10 ns to 10 us and of steps between 0.1, 1, 5 and 20 mA, at the five corners on the extracted core, written to doc/edges.rst and doc/edges.png |
 
 ## Sign-off
 
