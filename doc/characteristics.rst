@@ -1,11 +1,11 @@
-.. Generated from run signoff run on a clean clone of commit f05866a by
-   python3 -m kalreg.characteristics build/run_f05866a/spec/values.csv doc/characteristics.rst --run 'signoff run on a clean clone of commit f05866a'
+.. Generated from run .ci/run on a clean clone of commit 4d1989a, 2026-12-25 by
+   python3 -m kalreg.characteristics /tmp/ci/build/signoff/kalreg/spec/values.csv doc/characteristics.rst --run '.ci/run on a clean clone of commit 4d1989a, 2026-12-25'
    Edit the generator, not this file.
 
 Characteristics
 ===============
 
-These are the figures of run signoff run on a clean clone of commit f05866a. The corners are typ (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 105 C), slow_cold (ss, 1.14 V, 0 C), fast (ff, 1.32 V, 105 C), fast_cold (ff, 1.32 V, 0 C).
+These are the figures of run .ci/run on a clean clone of commit 4d1989a, 2026-12-25. The corners are typ (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 105 C), slow_cold (ss, 1.14 V, 0 C), fast (ff, 1.32 V, 105 C), fast_cold (ff, 1.32 V, 0 C).
 Minimum and maximum are taken over every corner, load and mismatch sample of a row, and typical
 is the typ corner alone. The worst value is the one with the least margin to its limit. A unit
 is given with the limit, and the last column tells which netlist the figure was simulated on.
@@ -31,90 +31,90 @@ Specification
    * - function_typ
      - Regulated output after enable, whole regulator, typical
      - 0.864 to 0.936 V
-     - 0.9005
-     - 0.9005 to 0.9006
-     - 0.9006
+     - 0.9012
+     - 0.9012 to 0.9014
+     - 0.9014
      - typ
      - extracted core
    * - function
      - Regulated output after enable, whole regulator, every corner
      - 0.864 to 0.936 V
-     - 0.9002
-     - 0.9005 to 0.9006
-     - 0.9043
+     - 0.9011
+     - 0.9012 to 0.9014
+     - 0.9045
      - fast
      - extracted core
    * - output_accuracy
      - Output 0.9 V +-4% untrimmed, 0.1 to 20 mA
      - 0.864 to 0.936 V
-     - 0.9002
-     - 0.9005 to 0.9006
-     - 0.9043
+     - 0.9011
+     - 0.9012 to 0.9014
+     - 0.9045
      - fast
      - extracted core
    * - output_accuracy_mismatch
      - Output 0.9 V +-4% untrimmed, 0.1 to 20 mA, every mismatch sample
      - 0.864 to 0.936 V
-     - 0.8941
-     - 0.8941 to 0.9096 (90 samples)
-     - 0.9096
-     - typ sample 15
+     - 0.893
+     - 0.893 to 0.9116 (90 samples)
+     - 0.9116
+     - typ sample 8
      - extracted core
    * - phase_margin
      - Phase margin of the whole loop at 0.1, 2 and 20 mA
      - at least 45 deg
-     - 77.68
-     - 77.68 (iload=100u) to 95.58 (iload=2m)
-     - 102.9
-     - typ iload=100u
+     - 75.63
+     - 82.62 (iload=100u) to 95.36 (iload=2m)
+     - 103
+     - fast iload=100u
      - extracted core
    * - undershoot
      - Undershoot, 1 to 20 mA step with 10 ns edges
      - at most 150 mV
-     - 100.1
-     - 114.8
-     - 142.2
+     - 100.3
+     - 114.9
+     - 142.1
      - slow
      - extracted core
    * - overshoot
      - Overshoot, 20 to 1 mA step with 10 ns edges
      - at most 150 mV
-     - 106.6
-     - 113.7
-     - 145.2
+     - 106.4
+     - 113.6
+     - 144.7
      - fast
      - extracted core
    * - load_regulation
      - Load regulation, 0.1 to 20 mA, 1.14 V, slow and hot
      - at most 20 mV
-     - 0.1378
+     - 0.2633
      - none at typ
-     - 0.1378
+     - 0.2633
      - slow
      - extracted core
    * - quiescent_current
      - Quiescent supply current with no load
      - at most 150 uA
-     - 116
-     - 116
-     - 116
+     - 120.9
+     - 120.9
+     - 120.9
      - typ
      - extracted core
    * - startup_time
      - Start-up from enable to within 2% of final
      - at most 10 us
-     - 2.408
-     - 3.46 to 3.82
-     - 5.146
+     - 2.835
+     - 3.863 to 4.054
+     - 5.378
      - slow_cold
      - extracted core
    * - startup_overshoot
      - Output overshoot during start-up
      - at most 50 mV
-     - 1.101e-06
-     - 4.843 to 7.924
-     - 7.924
-     - typ
+     - 3.401e-06
+     - 0.0004299 to 0.1344
+     - 0.1476
+     - slow
      - extracted core
    * - bias_startup
      - Beta-multiplier bias reaches 90% of its current after enable or a supply ramp
@@ -127,26 +127,26 @@ Specification
    * - model_agreement
      - Model undershoot against the transistors, 1 to 20 mA step
      - at most 20 %
-     - 0.08659
-     - 0.08659
-     - 0.08659
+     - 0.2361
+     - 0.2361
+     - 0.2361
      - typ
      - model, from block runs on the extracted core
    * - psrr (stretch)
      - PSRR at 1 MHz, 20 mA load, 1.2 V supply
      - at least 20 dB
-     - -0.6353
-     - -0.4743
-     - -0.2207
-     - slow_cold vdd=1.2
+     - -0.5766
+     - -0.4765
+     - -0.3431
+     - slow vdd=1.2
      - extracted core
    * - output_noise (stretch)
      - Output noise 10 Hz to 1 MHz, estimate from .noise
      - at most 200 uV
-     - 61.33
-     - 68.48 to 74.78
-     - 84.21
-     - slow
+     - 66.14
+     - 70.72 to 76.03
+     - 86.34
+     - fast
      - extracted core
 
 Project rows
@@ -208,80 +208,152 @@ These rows hold cases of the design review that no row of the specification cove
    * - aux_on_margin
      - Phase margin at the pass gate with the aux held on by a 10 mV/ns slope, sink half at 20 mA and push half at 1 mA, least over the crossings from 10 MHz to 2 GHz (review S1)
      - at least 45 deg
-     - 32.5
-     - 41.28
-     - 52.84
-     - fast_cold
+     - no value in this run
+     - no value in this run
+     - no value in this run
+     -
+     -
+   * - path_on_margin
+     - Phase margin at the pass gate with the large-error path held on by a 40 mV error, both halves (review G1, F1)
+     - at least 45 deg
+     - no value in this run
+     - no value in this run
+     - no value in this run
+     -
+     -
+   * - path_idle_current
+     - Current of the large-error path into PG at rest, PG from 0.4 V to VDD - 0.125 V (review F2)
+     - at most 20 nA
+     - 0.001033
+     - 0.0733
+     - 17.61
+     - fast
+     - extracted core
+   * - path_idle_conductance
+     - Conductance of the large-error path at PG at rest over the same range (review F2)
+     - at most 1 nS
+     - 0.00227
+     - 0.09944
+     - 23.17
+     - fast
      - extracted core
    * - startup_before_en
      - Output before enable, with no load and with the resistive start-up loads (review R6, D3)
      - at most 0.01 V
-     - 2.875e-08
-     - 1.672e-06 to 7.761e-06
-     - 0.001475
+     - 5.056e-08
+     - 1.696e-06 to 7.742e-06
+     - 0.001461
      - fast
      - extracted core
    * - step_bounce
      - Bounce after the undershoot and after the overshoot, as a share of each (review R3, S1)
      - at most 33.3 %
-     - 2.914e-08
-     - 3.46 to 9.774
-     - 17.54
-     - fast_cold
+     - 2.839e-06
+     - 0.0001108 to 17.91
+     - 17.91
+     - typ
      - extracted core
    * - step_light_bounce
      - Bounce after a 0.1 to 2 mA step and back, as a share of each excursion (review E4)
      - at most 33.3 %
-     - 4.166e-07
-     - 8.136 to 8.499
-     - 12.04
+     - 1.309e-06
+     - 4.862 to 17.44
+     - 23.19
+     - fast
+     - extracted core
+   * - step_slow_undershoot
+     - Undershoot, 1 <-> 20 mA step with 100 ns edges (review G1)
+     - at most 150 mV
+     - 131.2
+     - 144.5
+     - 169.1
+     - slow
+     - extracted core
+   * - step_slow_overshoot
+     - Overshoot, 1 <-> 20 mA step with 100 ns edges (review G1)
+     - at most 150 mV
+     - 111
+     - 134.8
+     - 173.3
+     - slow
+     - extracted core
+   * - step_slow_bounce
+     - Bounce after a 1 to 20 mA step with 100 ns edges and back, as a share of each excursion (review G1)
+     - at most 33.3 %
+     - 7.278e-06
+     - 2.484e-05 to 22.49
+     - 23
      - fast_cold
+     - extracted core
+   * - step_wide_undershoot
+     - Undershoot, 0.1 <-> 20 mA step with 10 ns edges (review G2)
+     - at most 150 mV
+     - 116.8
+     - 134
+     - 167.4
+     - slow
+     - extracted core
+   * - step_wide_overshoot
+     - Overshoot, 0.1 <-> 20 mA step with 10 ns edges (review G2)
+     - at most 150 mV
+     - 128.6
+     - 147.4
+     - 197.9
+     - fast
+     - extracted core
+   * - step_wide_bounce
+     - Bounce after a 0.1 to 20 mA step and back, as a share of each excursion (review G2)
+     - at most 33.3 %
+     - 0.0003834
+     - 5.939 to 15.13
+     - 15.13
+     - typ
      - extracted core
    * - step_recovery
      - Time from each load edge until the output stays within 1% (review S1)
      - at most 5 us
-     - 0.327
-     - 0.3298 to 0.521
-     - 0.6439
+     - 0.1466
+     - 0.352 to 0.4649
+     - 0.6491
      - fast
      - extracted core
    * - step_train_undershoot
      - Worst dip below the DC level over a train of 1 <-> 20 mA steps every 1 us (review D2)
      - at most 150 mV
-     - 100
-     - 116.2
-     - 143.1
+     - 100.1
+     - 114.7
+     - 141.9
      - slow
      - extracted core
    * - step_train_overshoot
      - Worst rise above the DC level over the same train (review D2)
      - at most 150 mV
-     - 109.5
-     - 116.5
-     - 143.4
+     - 105
+     - 112.3
+     - 140.9
      - fast
      - extracted core
    * - ramp_function
      - Regulated output after a 10 us supply ramp with EN tied high (review S2)
      - 0.864 to 0.936 V
-     - 0.9003
-     - 0.9006
-     - 0.9043
+     - 0.9013
+     - 0.9014
+     - 0.9045
      - fast
      - extracted core
    * - ramp_overshoot
      - Output overshoot during a 10 us supply ramp with EN tied high (review S2)
      - at most 50 mV
-     - 3.697
-     - 7.729
-     - 41.27
-     - fast_cold
+     - 0.04552
+     - 0.1335
+     - 33.6
+     - fast
      - extracted core
    * - model_undershoot
      - Undershoot that the model predicts for the 1 to 20 mA step with 10 ns edges, from the block runs at each corner
      - at most 150 mV
-     - 98.7
-     - 114.7
-     - 141.3
+     - 98.73
+     - 114.6
+     - 141.2
      - slow
      - model, from block runs on the extracted core

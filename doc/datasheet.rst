@@ -94,7 +94,7 @@ Operating conditions
    * - Load edge, 1 to 20 mA (ns), see below
      - 10
      -
-     - about 50
+     - 30, then from 300
    * - Output decoupling (pF, cap_cmim on the tile)
      -
      - 300
@@ -104,13 +104,29 @@ Operating conditions
      - 0.25 Ohm and 20 pF
      -
 
-The step rows hold for 10 ns edges, as the specification asks. Slower
-edges are a weakness of the design. The aux holds the output's slope near
-its threshold, so a 100 ns edge walks the output past 150 mV before the
-main loop catches up: the transistors give 172.2 mV of
-undershoot and 190.0 mV of overshoot at typ with 100 ns edges (make
-slow-edge at typ on commit f05866a, extracted core). The model puts the limit of 150 mV near
-100 ns but reads low there.
+The step rows hold for 10 ns edges, as the specification asks, and make
+edges (doc/edges.rst, make edges on commit 4d1989a) finds undershoot and
+overshoot within 150 mV at every corner for 1 to 20 mA steps with edges of
+10 and 30 ns and of 300 ns to 10 us, and for steps between 0.1 and 5 mA,
+1 and 5 mA and 5 and 20 mA with 10 ns edges. Two cases miss. With 100 ns
+edges the undershoot reaches 169.1 mV at slow and 162.7 mV at fast and the
+overshoot 173.3 mV at slow, because the aux stays below its threshold there
+and the large-error path turns on 60 to 70 ns after the edge starts. A step
+from 0.1 to 20 mA and back with 10 ns edges overshoots by 198.0 mV at fast,
+163.6 mV at slow and 151.6 mV at fast_cold, and undershoots by 167.4 mV at
+slow and 156.8 mV at fast. The sweep has two edge times a decade, so edges
+between 30 and 300 ns other than 100 ns were not run and must be taken as
+missing too.
+
+.. figure:: edges.png
+
+   Undershoot and overshoot of the 1 to 20 mA step against edge time
+   (make edges on commit 4d1989a).
+
+After enable, the large-error path's pull-down half stays off until its
+soft start has timed out, 5.9 us at fast and 9.7 us at slow_cold on the
+schematic, so a load step in that window is held by the main loop and the
+aux alone.
 
 With EN low the bias stops, PG is held at VDD, VOUT is discharged to VSS
 and the supply draws leakage only. The supply monitor holds PG at VDD
@@ -145,7 +161,11 @@ the sense capacitors and the decoupling as valued at the corner, the
 amplifier's matched pairs with the kit's mismatch coefficients, and the
 .noise densities of the amplifier and the divider. The step is integrated
 in time with the aux loop, the amplifier's slew and the pass array's
-large-signal current. The transistor step runs in the same bench.
+large-signal current. The large-error path enters through the core's
+current into PG against input error, because the core's block run holds
+it, so the model gives the path its static transfer and the amplifier's
+fold pole but no lag of its own. The transistor step runs in the same
+bench.
 
 .. include:: model_figures.rst
 
@@ -153,7 +173,9 @@ With Rz at 810 Ohm the transistors rang for two short cycles on the
 rising edge and the model, which reproduced only the first, read 6% low at
 typ. With Rz at 229 Ohm the output recovers from its first dip without a
 second one at typ, and the model's undershoot agrees with the transistors'
-within 0.1% at typ in the named run. The locked agreement row allows 20%.
+within 0.24% at typ in the named run. The locked agreement row allows 20%.
+With 100 ns edges the model reads low, because the path turns on later in
+the transistors than through the fold pole alone.
 
 Curves
 ------
@@ -236,6 +258,9 @@ sign-off run named in the characteristics table, on the extracted core.
 Mismatch and crossings
 ----------------------
 
+The records below predate the large-error path, the fold clamps and the
+soft start, and have not been repeated on the present design.
+
 Over 200 mismatch samples at each of typ, slow_cold and fast (make mc on
 commit 3dd2408, with kalreg_core from its extraction), the output stayed
 within 0.8857 to 0.9130 V at 0.1, 2 and 20 mA, against the
@@ -259,7 +284,7 @@ the step train against 150 mV. Details are in the crossings record.
 Layout
 ------
 
-The drawn core occupies 19369 um2 and passes the kit's DRC and an LVS
+The drawn core occupies 20808 um2 (173.67 by 119.8 um) and passes the kit's DRC and an LVS
 match in the named sign-off run. The picture is drawn from the GDS by
 layout/plot.py. The pass array, the divider, the bias and the supply
 monitor are not drawn yet.
@@ -269,19 +294,27 @@ monitor are not drawn yet.
 Open items
 ----------
 
-- The amplifier's gain at PG is 53.5 dB at fast and 0.1 mA on the extracted
-  core against the 60 dB of its row, after three recorded attempts
-  (doc/attempts/).
+Every item below is listed in signoff/pending with its figures from the
+named run.
+
+- The large-error path misses the 100 ns edge rows at slow and fast
+  (169.1 mV of undershoot at slow, 173.3 mV of overshoot at slow) and the
+  0.1 to 20 mA step rows at slow, fast and fast_cold (up to 198.0 mV of
+  overshoot at fast), after four recorded attempts (doc/attempts/).
+- The path's margin with it held on has no figure, because the pass
+  replicas in the core make the loop gain at PG negative at DC with the
+  pull-down half on. Its idle conductance at PG is 23.2 nS at fast
+  against 1 nS.
+- The amplifier's gain at PG is 56.0 dB at fast and 20 mA against the
+  60 dB of its row, and has no figure at fast and 0.1 mA.
+- The loop at PG with the aux's sink half held on at 20 mA has 41.2
+  degrees at typ, 46.9 at slow_cold and 32.4 at fast_cold (project row
+  aux_on_margin, at least 45 degrees). With the push half held on at 1 mA
+  the loop rings by itself near 5 MHz at slow and fast, where the
+  large-error path's pull-up half also conducts.
 - PSRR at 1 MHz is near 0 dB against the stretch row's 20 dB.
-- The loop gain at 0.1 mA changes sign at DC at the slow crossings and in
-  some mismatch samples.
-- The loop at PG with the aux's sink half held on at 20 mA has 41.3
-  degrees of margin at 165 MHz at typ, 52.8 at slow and 47.0 at
-  slow_cold, but 37.4 at fast and 32.5 at fast_cold (project row
-  aux_on_margin, at least 45 degrees; the named sign-off run, extracted
-  core). Three recorded attempts (doc/attempts/) found no setting that
-  meets it at the fast corners and keeps the undershoot at slow. The aux
-  fires only for the 10 to 20 ns of a load edge; at fast_cold the 1 to 20
-  mA edge shows one small second dip, 9 mV deep, 6 ns after the first.
-- Load edges of 100 ns exceed the 150 mV of the step rows (172.2 mV under,
-  190.0 mV over at typ).
+- The loop gain at 0.1 mA changed sign at DC at the slow crossings and in
+  some mismatch samples before the first tier's cap devices moved to the
+  rail end of their stacks. The mismatch and crossing runs have not been
+  repeated since.
+- The whole CI took 39.0 minutes on 8 cores against a 30 minute target.

@@ -272,8 +272,9 @@ step and the internal reference have their own later work.
        pull-down half off until the start-up is over.
      - Project rows ``step_slow_undershoot``, ``step_slow_overshoot`` and
        ``step_slow_bounce`` at every corner; ``make edges`` for edges of
-       10 ns to 10 us. Not met yet at every corner, see
-       ``signoff/pending`` and the three records of doc/attempts/.
+       10 ns to 10 us (doc/edges.rst, run on commit 4d1989a). Not met
+       at slow and fast, see ``signoff/pending`` and the four records of
+       doc/attempts/.
    * - G2
      - A release from 20 mA to a light load overshoots past 150 mV at slow
        and fast, because the pass device can only stop sourcing and the

@@ -423,3 +423,23 @@ Large-error path
   overshoot with 100 ns edges at slow from 164.6 to 177.3 mV, because its
   gates slow that node. The discharge device itself was made three times
   as wide instead.
+- In the first full run with the path, the aux-on loop bench gave no
+  figure at any corner (loop gain phase -126 degrees at 10 MHz). That
+  bench ramps the core's VOUT port apart from the true output, on the
+  grounds that the port reaches only capacitors, and the discharge device
+  had its drain on that port. It now has a core port of its own, VDIS,
+  tied to VOUT in kalreg and to the true output in the bench. With that,
+  the bench reads the sink half again (41.2 degrees at typ, .ci/run on a
+  clean clone of commit 4d1989a), but with the push half held on at 1 mA
+  the loop rings by itself near 5 MHz at slow and fast, where the path's
+  pull-up half conducts too. Open in signoff/pending.
+- The path_on_loop bench first bisected each half's hold current over
+  14 operating points, each from a cold start, which took 7 to 12 minutes
+  a run on the extracted core. A full make check in the working tree was
+  still in its fault runs after 55 minutes and was stopped. A DC sweep of the hold current, each point started from the last,
+  now finds it, and one operating point checks it.
+- A version of the model that simulated the second tier apart from the
+  core's table, with a state of its own behind the fold pole, depended on
+  the solver: the 10 ns step at typ read 115.2 mV with LSODA and 190.8 mV
+  with BDF, and at slow LSODA did not finish within the bench's 20 minutes.
+  It was not kept. The model carries the path through the core's table.

@@ -1,5 +1,5 @@
-.. Generated from run signoff run on a clean clone of commit f05866a by
-   python3 -m kalreg.model_table build/run_f05866a/spec/model build/run_f05866a/spec/values.csv doc/model_figures.rst
+.. Generated from run .ci/run on a clean clone of commit 4d1989a, 2026-12-25 by
+   python3 -m kalreg.model_table /tmp/ci/build/signoff/kalreg/spec/model /tmp/ci/build/signoff/kalreg/spec/values.csv doc/model_figures.rst
    Edit the generator, not this file.
 
 .. list-table::
@@ -12,80 +12,80 @@
      - fast
      - fast_cold
    * - Undershoot, 1 to 20 mA in 10 ns (mV), model
-     - 114.7
-     - 141.3
-     - 112.2
-     - 132.2
-     - 98.7
+     - 114.6
+     - 141.2
+     - 112
+     - 132.1
+     - 98.73
    * - Undershoot, 1 to 20 mA in 10 ns (mV), transistors (row undershoot)
-     - 114.8
-     - 142.2
-     - 113
-     - 133.5
-     - 100.1
+     - 114.9
+     - 142.1
+     - 113.2
+     - 133.3
+     - 100.3
    * - Overshoot, 20 to 1 mA in 10 ns (mV), model
-     - 103
-     - 126.4
+     - 104.7
+     - 126.8
      - 107.4
-     - 102.7
-     - 81.56
+     - 103.4
+     - 83.4
    * - Overshoot, 20 to 1 mA in 10 ns (mV), transistors (row overshoot)
-     - 113.7
-     - 134.2
-     - 110.5
-     - 145.2
-     - 106.6
+     - 113.6
+     - 134.1
+     - 110.4
+     - 144.7
+     - 106.4
    * - Recovery to 1% (us), model
-     - 0.2499
-     - 0.5984
-     - 0.3226
-     - 0.4874
-     - 0.2063
+     - 0.2251
+     - 0.3309
+     - 0.1092
+     - 0.5289
+     - 0.1864
    * - Phase margin at 0.1 mA (deg), model
-     - 70.12
-     - 71.99
-     - 72.86
-     - 70.81
-     - 70.37
-   * - Phase margin at 2 mA (deg), model
-     - 82.58
-     - 84.37
-     - 83.84
+     - 75.47
      - no figure, loop gain negative at DC
-     - 80.91
+     - 77.81
+     - no figure, loop gain negative at DC
+     - 76.06
+   * - Phase margin at 2 mA (deg), model
+     - 85.13
+     - 85.22
+     - 86.06
+     - 80.77
+     - 85.01
    * - Phase margin at 20 mA (deg), model
-     - 84.34
-     - 86.35
-     - 85.63
-     - 84.72
-     - 82.31
+     - 86.43
+     - 86.91
+     - 87.33
+     - 82.5
+     - 86.09
    * - Error budget, sum of magnitudes (mV), model
-     - 16.04
-     - 14.47
-     - 16.22
-     - 19.34
-     - 19.61
+     - 15.14
+     - 13.91
+     - 15.1
+     - 18.64
+     - 16.96
    * - Output noise, 10 Hz to 1 MHz at 0.1 mA (uVrms), model
-     - 73.04
-     - 82.19
-     - 73.02
-     - 77.36
-     - 64.2
+     - 74.67
+     - 83.35
+     - 75.27
+     - 82.55
+     - 68.95
    * - Output noise, 10 Hz to 1 MHz at 0.1 mA (uVrms), transistors (row output_noise)
-     - 74.78
-     - 84.21
-     - 74.22
-     - 80.23
-     - 66.35
+     - 76.03
+     - 85.17
+     - 76.15
+     - 86.34
+     - 70.31
    * - Aux slope gain at 10 mV/ns, sink half (pF), model
-     - 40.06
-     - 32.8
-     - 36.86
-     - 39.17
-     - 46.7
+     - 40.1
+     - 32.86
+     - 36.9
+     - 39.23
+     - 46.73
    * - Aux slope gain at 10 mV/ns, push half (pF), model
-     - 45.31
-     - 38.82
-     - 45.29
-     - 41.48
-     - 48.67
+     - 45.39
+     - 38.92
+     - 45.38
+     - 41.56
+     - 48.73

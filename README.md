@@ -20,30 +20,38 @@ The drawn core (kalreg_ea, kalreg_large_error, kalreg_miller and kalreg_aux) is 
 
 ## Results
 
-These figures come from `signoff run signoff/kalreg.toml` on a clean clone of commit f05866a (2026-12-24, 16 minutes for the rows, with kalreg_core simulated from its extraction and the other blocks from their schematics), and the core's own row from `signoff run signoff/kalreg_core.toml` on the same clone. The model's figures come from its block runs on the extracted core in the same run. Both configurations ended in SIGNOFF OPEN: signoff/kalreg.toml on the project row aux_on_margin, and signoff/kalreg_core.toml on core_gain, each listed in signoff/pending and recorded as out of reach after three attempts. The datasheet (doc/datasheet.rst) holds every row at every corner.
+These figures come from `.ci/run` on a clean clone of commit 4d1989a (2026-12-25, 39.0 minutes on 8 cores, with kalreg_core simulated from its extraction and the other blocks from their schematics), which runs `signoff run` on signoff/kalreg.toml and on signoff/kalreg_core.toml. The model's figures come from its block runs on the extracted core in the same run. Both configurations ended in SIGNOFF OPEN, on the rows listed in signoff/pending, so neither is signed off. The datasheet (doc/datasheet.rst) holds every row at every corner.
 
 | Row | Limit | typ | Worst of the five corners | Status |
 |---|---|---|---|---|
-| Output voltage, 0.1 to 20 mA | 0.864 to 0.936 V | 0.9005 to 0.9006 V | 0.9043 V at fast | met |
-| Output voltage, 30 mismatch samples | 0.864 to 0.936 V | 0.8941 to 0.9096 V | (typ only) | met |
-| Phase margin at 0.1, 2 and 20 mA | at least 45 deg | 77.7 to 95.6 deg | 77.7 deg at typ, 0.1 mA | met |
-| Undershoot, 1 to 20 mA in 10 ns | at most 150 mV | 114.8 mV | 142.2 mV at slow | met |
-| Overshoot, 20 to 1 mA in 10 ns | at most 150 mV | 113.7 mV | 145.2 mV at fast | met |
-| Step train, undershoot and overshoot | at most 150 mV | 116.2 and 116.5 mV | 143.1 mV at slow, 143.4 mV at fast | met |
-| Recovery to 1% after each edge | at most 5 us | 0.52 us | 0.64 us at fast | met |
-| Load regulation, 0.1 to 20 mA (slow) | at most 20 mV | | 0.14 mV | met |
-| Quiescent current (typ) | at most 150 uA | 116.0 uA | | met |
-| Start-up time | at most 10 us | 3.8 us | 5.1 us at slow_cold | met |
-| Start-up overshoot | at most 50 mV | 7.9 mV | 7.9 mV at typ | met |
-| Bias start-up | at most 5 us | 1.0 us | 1.3 us at slow_cold | met |
-| Model agreement, undershoot (typ) | at most 20% | 0.09% (model 114.7 mV, transistors 114.8 mV) | | met |
-| Undershoot predicted by the model (project row) | at most 150 mV | 114.7 mV | 141.3 mV at slow | met |
-| PSRR at 1 MHz, 20 mA (stretch) | at least 20 dB | -0.47 dB | -0.64 dB at slow_cold | not met |
-| Output noise, 10 Hz to 1 MHz (stretch) | at most 200 uV | 74.8 uV | 84.2 uV at slow | met |
-| Amplifier gain at PG, core alone | at least 60 dB | 70.3 to 75.9 dB | 53.5 dB at fast, 0.1 mA | not met, out of reach (three attempts) |
-| Phase margin at PG with the aux held on (project row, review S1) | at least 45 deg | 41.3 deg at 165 MHz, sink half on at 20 mA | 32.5 deg at 201 MHz at fast_cold, 37.4 deg at fast | not met, out of reach (three attempts) |
+| Output voltage, 0.1 to 20 mA | 0.864 to 0.936 V | 0.9011 to 0.9014 V | 0.9045 V at fast | met |
+| Output voltage, 30 mismatch samples | 0.864 to 0.936 V | 0.8930 to 0.9116 V | (typ only) | met |
+| Phase margin at 0.1, 2 and 20 mA | at least 45 deg | | 75.6 deg at fast, 0.1 mA | met |
+| Undershoot, 1 to 20 mA in 10 ns | at most 150 mV | 114.9 mV | 142.1 mV at slow | met |
+| Overshoot, 20 to 1 mA in 10 ns | at most 150 mV | 113.6 mV | 144.7 mV at fast | met |
+| Step train, undershoot and overshoot | at most 150 mV | | 141.9 mV at slow, 140.9 mV at fast | met |
+| Recovery to 1% after each edge | at most 5 us | | 0.65 us at fast | met |
+| Load regulation, 0.1 to 20 mA (slow) | at most 20 mV | | 0.26 mV | met |
+| Quiescent current (typ) | at most 150 uA | 120.9 uA | | met |
+| Start-up time | at most 10 us | | 5.4 us at slow_cold | met |
+| Start-up overshoot | at most 50 mV | | 0.15 mV at slow | met |
+| Bias start-up | at most 5 us | | 1.3 us at slow_cold | met |
+| Model agreement, undershoot (typ) | at most 20% | 0.24% | | met |
+| Undershoot predicted by the model (project row) | at most 150 mV | 114.6 mV | 141.2 mV at slow | met |
+| PSRR at 1 MHz, 20 mA (stretch) | at least 20 dB | | -0.58 dB at slow | not met |
+| Output noise, 10 Hz to 1 MHz (stretch) | at most 200 uV | | 86.3 uV at fast | met |
+| Undershoot, 1 <-> 20 mA with 100 ns edges (project row, review G1) | at most 150 mV | 144.5 mV | 169.1 mV at slow, 162.7 mV at fast | not met |
+| Overshoot, 1 <-> 20 mA with 100 ns edges (project row, review G1) | at most 150 mV | 134.8 mV | 173.3 mV at slow | not met |
+| Undershoot, 0.1 <-> 20 mA with 10 ns edges (project row, review G2) | at most 150 mV | 134.0 mV | 167.4 mV at slow, 156.8 mV at fast | not met |
+| Overshoot, 0.1 <-> 20 mA with 10 ns edges (project row, review G2) | at most 150 mV | 147.4 mV | 197.9 mV at fast, 163.6 mV at slow, 151.6 mV at fast_cold | not met |
+| Bounce on both of those steps (project rows) | at most 33.3% | | 23.0% at fast_cold | met |
+| Large-error path, idle current into PG (project row, review F2) | at most 20 nA | 0.07 nA | 17.6 nA at fast | met |
+| Large-error path, idle conductance at PG (project row, review F2) | at most 1 nS | 0.10 nS | 23.2 nS at fast | not met |
+| Phase margin with the large-error path held on (project row, review F1) | at least 45 deg | | no figure at any corner | not met |
+| Amplifier gain at PG, core alone | at least 60 dB | 64.7 to 69.5 dB | 56.0 dB at fast, 20 mA, and no figure at fast, 0.1 mA | not met, out of reach (three attempts) |
+| Phase margin at PG with the aux held on (project row, review S1) | at least 45 deg | 41.2 deg at 164 MHz, sink half on at 20 mA | 32.4 deg at fast_cold, and a ring with the push half on at slow and fast | not met, out of reach (three attempts) |
 
-Every other project row (aux slope gain and idle current, bounce, start-up before enable, step train, supply ramp, the model's undershoot) is met at every corner in the same run. The project row aux_on_margin (review case S1) is met at slow and slow_cold only; Rz went from 810 to 230 ohm in commit f05866a, which took it from 3.0 degrees at typ, and the three attempts recorded in doc/attempts/ found no setting that keeps 45 degrees at fast and fast_cold together with the undershoot at slow.
+Every other project row (aux slope gain and idle current, bounce, start-up before enable, supply ramp) is met at every corner in the same run. The large-error path takes the 1 <-> 20 mA step with 100 ns edges at typ from 172.2 and 190.0 mV (make slow-edge on commit f05866a) to 144.5 and 134.8 mV, but it turns on 60 to 70 ns after a 100 ns edge starts, so the slow-edge and wide-step rows still miss at slow and fast after four attempts (doc/attempts/load_edges_1.rst to _4.rst). The held-on margin of the path has no figure, because the pass replicas in the core make the loop gain at PG negative at DC with its pull-down half on (signoff/pending and doc/failures.rst).
 
 ## Getting started
 
