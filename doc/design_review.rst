@@ -302,7 +302,10 @@ step and the internal reference have their own later work.
      - serious
      - The path's slope is the excess times the replica current over a
        0.5 uA reference, about 7 at 0.1 mA, 12 at 1 mA and 114 at 20 mA
-       times 6.9 uS, below 2 pi Cc p2 / 1.7 at each load.
+       times the excess's own slope, sized for 2 pi Cc p2 / 1.7 at each
+       load with the 3:1 comparison of the first version. Held on at typ
+       and 0.1 mA, the loop still crosses near 1.6 to 1.8 MHz, above p2
+       (doc/failures.rst, section Large-error path).
      - Project row ``path_on_margin`` (path_on_loop bench: the path held
        on by a 40 mV error at 0.1, 1 and 20 mA, both halves, every
        corner). The pull-up half is read at every load. The pull-down
