@@ -124,9 +124,10 @@ missing too.
    (make edges on commit 4d1989a).
 
 After enable, the large-error path's pull-down half stays off until its
-soft start has timed out, 5.9 us at fast and 9.7 us at slow_cold on the
-schematic, so a load step in that window is held by the main loop and the
-aux alone.
+soft start has timed out, 5.9 us at fast and 9.7 us at slow_cold (copies
+of the startup deck that signoff sim wrote for the schematic, with the
+timing node saved, in the working tree before commit 4d1989a), so a load
+step in that window is held by the main loop and the aux alone.
 
 With EN low the bias stops, PG is held at VDD, VOUT is discharged to VSS
 and the supply draws leakage only. The supply monitor holds PG at VDD

@@ -385,7 +385,8 @@ Large-error path
   current as zero and stays on past zero error, and the two halves take
   turns. Fix: a clamp on each fold node, biased from a replica of the
   fold diode at a quarter of its density, which holds the node within
-  about 0.12 V of its rest voltage (doc/attempts/load_edges_4.rst).
+  about 0.12 V of its rest voltage (a copy of the step_slow deck at typ
+  on the schematic with the fold nodes saved; doc/attempts/load_edges_4.rst).
 - With the pull-down half held on, the path_on_loop bench finds the loop
   gain at PG negative at DC (-180 degrees at 0.01 Hz) at every load at typ
   and at 0.1 and 1 mA at fast. The pass replicas of the first tier's
@@ -416,7 +417,8 @@ Large-error path
   0.03 mV, and capping the replica current at about 8 uA did not help
   (56.2 mV). A soft start now holds the pull-down half off after enable
   until a 1.5 pF capacitor has charged, 5.9 us at fast and 9.7 us at
-  slow_cold, after the main loop has finished the start-up. A first delay
+  slow_cold, after the main loop has finished the start-up (copies of the
+  startup deck on the schematic, the figures of this note alike). A first delay
   of about 4 us at slow_cold released the half during the start-up and
   gave 20.5 mV. A second of 16.6 us was longer than the product needs.
 - Doubling the discharge copy on the pull-up comparison node raised the
