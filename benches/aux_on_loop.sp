@@ -32,7 +32,7 @@ REN ens en 1k
 .param iload = 20m slope = -10e6 holdon = 0 pghold = 0.5 ibal = 0 vpulse = 0 ipulse = 0 vac = 0 iac = 0
 
 * REGULATOR OPENED AT THE PASS GATE, CORE'S VOUT PORT ON THE RAMP
-XCORE vdd 0 en vref vfb vcs pgc ib_ea ib_aux vout kalreg_core
+XCORE vdd 0 en vref vfb vcs pgc ib_ea ib_aux vout run kalreg_core
 VSLOPE vcs vout pwl(0 0 20n 0 1.02u {slope*1u})
 VINJ pg pgc dc 0 ac {vac} pulse(0 {vpulse} 150n 20p 20p 60p 1)
 VIINJ 0 iinj 0
@@ -46,10 +46,11 @@ IBAL vdd pgc pwl(0 0 139.9n 0 140n {ibal})
 XPASS vdd 0 en pg vout ib_min kalreg_pass
 XDIV vout vfb 0 kalreg_divider
 XBIAS vdd 0 en ib_ea ib_aux ib_min kalreg_bias
-XMON vdd 0 en vref pgc kalreg_supply_monitor
+XMON vdd 0 en vref pgc run kalreg_supply_monitor
 XCIEA ib_ea 0 cparasitic c=30f
 XCIAUX ib_aux 0 cparasitic c=30f
 XCIMIN ib_min 0 cparasitic c=60f
+XCRUN run 0 cparasitic c=30f
 
 XTILE vout load 0 tile_load
 ILOAD load 0 dc {iload}

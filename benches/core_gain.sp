@@ -22,14 +22,15 @@ REN ens en 1k
 * operating point where it was and holds VOUT at every frequency. (A 1 F hold
 * served before, but where ngspice reaches the operating point only by its
 * transient fallback, the 1 F kept VOUT at 0 V and PG went to ground.)
-XCORE vdd 0 en vref vfb vout pg ib_ea ib_aux vout kalreg_core
+XCORE vdd 0 en vref vfb vout pg ib_ea ib_aux vout run kalreg_core
 XPASS vdd 0 en pg vout ib_min kalreg_pass
 XDIV vout vfbd 0 kalreg_divider
 XBIAS vdd 0 en ib_ea ib_aux ib_min kalreg_bias
-XMON vdd 0 en vref pg kalreg_supply_monitor
+XMON vdd 0 en vref pg run kalreg_supply_monitor
 XCIEA ib_ea 0 cparasitic c=30f
 XCIAUX ib_aux 0 cparasitic c=30f
 XCIMIN ib_min 0 cparasitic c=60f
+XCRUN run 0 cparasitic c=30f
 XTILE vout load 0 tile_load
 ILOAD load 0 dc {iload}
 RLEAK load 0 1meg

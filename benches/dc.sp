@@ -19,6 +19,10 @@ VIL load ild 0
 ILOAD ild 0 pwl(0 0 20u 0 20.01u 100u 35u 100u 35.01u 2m 50u 2m 50.01u 20m)
 RLEAK load 0 1meg
 
+* The disabled operating point has many nodes between off devices, and gmin
+* stepping needs the 100 Gohm shunts there, as in the startup bench.
+.option rshunt=1e11
+
 .control
 set num_threads=1
 save v(vout) i(vil) i(vsup)

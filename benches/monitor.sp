@@ -8,7 +8,7 @@ VIDD supply vdd 0
 VREFS vrefs 0 0.75
 RREF vrefs vref 10k
 REN vsup en 1k
-XMON vdd 0 en vref pg kalreg_supply_monitor
+XMON vdd 0 en vref pg run kalreg_supply_monitor
 
 * AMPLIFIER SINK ON PG
 ISINK 0 sink_gate 20u
@@ -22,7 +22,7 @@ XCPG pg 0 cap_cmim w=44.72u l=44.72u
 VLSUP leak_vdd 0 {vdd}
 RLEN leak_vdd leak_en 1k
 RLREF vrefs leak_vref 10k
-XLEAK leak_vdd 0 leak_en leak_vref leak_pg kalreg_supply_monitor
+XLEAK leak_vdd 0 leak_en leak_vref leak_pg leak_run kalreg_supply_monitor
 VLPG leak_force 0 0.6
 VLMEAS leak_force leak_pg 0
 

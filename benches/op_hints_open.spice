@@ -6,7 +6,7 @@
 .option rshunt=1e11
 .nodeset v(vout)=0.9 v(vfb)=0.75 v(pg)={vdd-0.35}
 .nodeset v(xbias.nbias)=0.24 v(xbias.pbias)={vdd-0.49} v(xbias.pcascode)={vdd-0.63}
-.nodeset v(xmon.hold)=0 v(xmon.hold_n)={vdd} v(xmon.in_range)={vdd} v(xmon.mid)=0
+.nodeset v(xmon.hold)=0 v(run)={vdd} v(xmon.in_range)={vdd} v(xmon.mid)=0
 .nodeset v(xmon.tap)={0.742*vdd} v(xmon.out)=0.5 v(xmon.common)=0.49 v(xmon.ref_drain)={vdd-0.38}
 .nodeset v(xmon.t1)={0.935*vdd} v(xmon.t2)={0.871*vdd} v(xmon.t3)={0.807*vdd} v(xmon.b1)={0.678*vdd} v(xmon.b2)={0.613*vdd}
 .nodeset v(xmon.b3)={0.549*vdd} v(xmon.b4)={0.484*vdd} v(xmon.b5)={0.420*vdd} v(xmon.b6)={0.355*vdd} v(xmon.b7)={0.291*vdd}
@@ -15,4 +15,4 @@
 .nodeset v(xcore.xea.kd)=0 v(xcore.xea.ku)={vdd} v(xcore.na)=0.25 v(xcore.xea.nd)=0.28
 .nodeset v(xcore.xaux.gn)=0 v(xcore.xaux.gp)={vdd} v(xcore.xaux.gs)=0 v(xcore.xaux.cc)=0 v(xcore.xaux.cb)={vdd} v(xcore.xaux.midn)={vdd} v(xcore.xaux.mo)={vdd}
 .nodeset v(xcore.xea.kcs)=0 v(xcore.xea.kps)={vdd} v(xcore.xea.kds)=0 v(xcore.xea.kus)={vdd} v(xcore.xea.vlimn)=0.2 v(xcore.xea.vlimp)={vdd-0.3}
-.nodeset v(xcore.xle.tb)=0 v(xcore.xle.ub)={vdd} v(xcore.xle.dg)=0 v(xcore.xea.cr)={vdd-0.33} v(xcore.xea.vcl)={vdd-0.8}
+.nodeset v(xcore.xle.tb)=0 v(xcore.xle.ub)={vdd} v(xcore.xle.dg)=0 v(xcore.xle.hold)={vdd} v(xcore.xle.ready_n)=0 v(xcore.xle.run_n)=0 v(xcore.xea.cr)={vdd-0.33} v(xcore.xea.vcl)={vdd-0.8}

@@ -23,17 +23,18 @@ REN ens en 1k
 .param ihold = 0 vac = 1 iac = 0
 
 * REGULATOR OPENED AT THE PASS GATE
-XCORE vdd 0 en vref vfb vout pgc ib_ea ib_aux vout kalreg_core
+XCORE vdd 0 en vref vfb vout pgc ib_ea ib_aux vout run kalreg_core
 VINJ pg pgc dc 0 ac {vac}
 IINJ 0 pgc dc 0 ac {iac}
 IHOLD 0 pgc dc {ihold}
 XPASS vdd 0 en pg vout ib_min kalreg_pass
 XDIV vout vfb 0 kalreg_divider
 XBIAS vdd 0 en ib_ea ib_aux ib_min kalreg_bias
-XMON vdd 0 en vref pgc kalreg_supply_monitor
+XMON vdd 0 en vref pgc run kalreg_supply_monitor
 XCIEA ib_ea 0 cparasitic c=30f
 XCIAUX ib_aux 0 cparasitic c=30f
 XCIMIN ib_min 0 cparasitic c=60f
+XCRUN run 0 cparasitic c=30f
 
 XTILE vout load 0 tile_load
 ILOAD load 0 dc {iload}

@@ -20,6 +20,10 @@ VIL load ild 0
 ILOAD ild 0 pwl(0 0 12u 0 12.01u 1m 25u 1m 25.01u 20m 40u 20m 40.01u 1m)
 RLEAK load 0 1meg
 
+* The disabled operating point has many nodes between off devices, and gmin
+* stepping needs the 100 Gohm shunts there, as in the startup bench.
+.option rshunt=1e11
+
 .control
 set num_threads=1
 save v(vout) i(vil)

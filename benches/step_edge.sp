@@ -27,6 +27,10 @@ VIL load ild 0
 ILOAD ild 0 pwl(0 0 12u 0 12.01u {ilo} {trise} {ilo} {trise+edge} {ihi} {tfall} {ihi} {tfall+edge} {ilo})
 RLEAK load 0 1meg
 
+* The disabled operating point has many nodes between off devices, and gmin
+* stepping needs the 100 Gohm shunts there, as in the startup bench.
+.option rshunt=1e11
+
 .control
 set num_threads=1
 save v(vout) i(vil)

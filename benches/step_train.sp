@@ -24,6 +24,10 @@ ILOAD ild 0 pwl(0 0 8u 0 8.01u 1m 20u 1m
 + 32u 1m 32.01u 20m)
 RLEAK load 0 1meg
 
+* The disabled operating point has many nodes between off devices, and gmin
+* stepping needs the 100 Gohm shunts there, as in the startup bench.
+.option rshunt=1e11
+
 .control
 set num_threads=1
 save v(vout) i(vil)

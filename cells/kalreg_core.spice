@@ -7,10 +7,12 @@
 * VDIS is the drain of the large-error path's discharge device. kalreg ties
 * it to VOUT, and the aux-on loop bench to the true output while it moves
 * the core's VOUT port apart, because VOUT here reaches only capacitors.
-.subckt kalreg_core VDD VSS EN VREF VFB VOUT PG IB_EA IB_AUX VDIS
+* RUN comes from the supply monitor, high once it has released PG. The
+* large-error path's soft start times from its rising edge.
+.subckt kalreg_core VDD VSS EN VREF VFB VOUT PG IB_EA IB_AUX VDIS RUN
 
 XEA   VDD VSS EN VREF VFB PG IB_EA fb na vbp kalreg_ea
-XLE   VDD VSS EN IB_EA vbp fb na PG VDIS kalreg_large_error
+XLE   VDD VSS RUN IB_EA vbp fb na PG VDIS kalreg_large_error
 XMIL  PG VOUT kalreg_miller
 XAUX  VDD VSS VOUT PG IB_AUX kalreg_aux
 

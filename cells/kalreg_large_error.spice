@@ -1,5 +1,5 @@
 * kalreg_large_error
-.subckt kalreg_large_error VDD VSS EN IB VBP FB NA PG VOUT
+.subckt kalreg_large_error VDD VSS RUN IB VBP FB NA PG VOUT
 
 * PULL-DOWN HALF
 * The fold currents are compared again, in a 2:1 ratio where the first
@@ -24,17 +24,20 @@ XMTO1 PG   tb   tox  VSS sg13_lv_nmos w=3u l=0.13u ng=1  ; loop device 4, three 
 XMTO2 tox  tb   VSS  VSS sg13_lv_nmos w=3u l=0.13u ng=1
 
 * SOFT START
-* From enable the pull-down half stays off until the timing capacitor has
-* charged, 5.9 us at fast and 9.7 us at slow_cold. At start-up the error is
-* the whole output voltage, and the replica then lifts the half's gain as PG
-* falls, so it slammed PG down and VOUT overshot by 55 mV at slow_cold with
-* a light load. By the time it is released the main loop has finished the
-* start-up (2.9 us at fast, 5.4 us at slow_cold).
+* RUN is the supply monitor's release, low while the monitor holds PG at
+* VDD: while EN is low, and on a supply ramp with EN tied high until the
+* supply reaches about 1.025 V. RUN rises about 40 ns after an enable edge.
+* The timing capacitor stays empty while RUN is low, and from its rising
+* edge the pull-down half stays off until the capacitor has charged, 5.9 us
+* at fast and 9.6 us at slow_cold, by when the main loop has finished the
+* start-up. At a release the error is the whole output voltage, and the
+* replica lifts the half's gain as PG falls, so a live half would slam PG
+* down and VOUT would overshoot.
 * The pull-up half and the discharge stay live, because they only act on
 * an overshoot.
-XMSI1 en_n EN   VDD  VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMSI2 en_n EN   VSS  VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMSR  hold en_n VSS  VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  ; empties the capacitor while EN is low
+XMSI1 run_n RUN VDD  VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMSI2 run_n RUN VSS  VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMSR  hold run_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  ; empties the capacitor while RUN is low
 XMSC  hold VBP  VDD  VDD sg13_lv_pmos w=0.5u l=22u ng=1  ; about 0.1 uA
 XCSH  hold VSS  cap_cmim w=32u l=32u  ; 1.5 pF
 XMSJ1 ready_n hold VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1  ; long enough to keep the crossbar current small on the slow input

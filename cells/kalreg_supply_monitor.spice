@@ -1,5 +1,5 @@
 * kalreg_supply_monitor
-.subckt kalreg_supply_monitor VDD VSS EN VREF PG
+.subckt kalreg_supply_monitor VDD VSS EN VREF PG RUN
 
 * DIVIDER
 * The tap is 11/15 of VDD while PG is held and 11.5/15.5 once it is released.
@@ -53,9 +53,11 @@ XMFOOT foot EN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 * small, it drives XI2 and XMHYS only
 XI1P hold in_range VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XI1N hold in_range VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-* drives 27 um2 of switch gate
-XI2P hold_n hold VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
-XI2N hold_n hold VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+* drives 27 um2 of switch gate. Its output is also the port RUN, high once
+* PG is released, which keeps the large-error path's soft start reset while
+* the monitor holds PG.
+XI2P RUN hold VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XI2N RUN hold VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
 * HOLD SWITCH
 * XMB is stacked on XMA, and XMPD pulls their middle to VSS once PG is
@@ -63,15 +65,15 @@ XI2N hold_n hold VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 * only its junction leaks into PG, 0.66 nA at fast with PG at 0.6 V. A single
 * 30 um pull-up with its gate at VDD leaks 25 nA there.
 * header, twice XMB so that it takes the smaller share of the drop
-XMA mid hold_n VDD VDD sg13_lv_pmos w=60u l=0.3u ng=10
+XMA mid RUN VDD VDD sg13_lv_pmos w=60u l=0.3u ng=10
 * 30 um at 0.3 um, the length with the most current at VSG = 0.5 V and
 * slow_cold. It holds PG within 50 mV of VDD against 20 uA from VDD = 0.55 V
 * at slow_cold. It is no wider because every micron adds 22 pA of leakage
 * into PG at fast.
-XMB PG hold_n mid VDD sg13_lv_pmos w=30u l=0.3u ng=6
+XMB PG RUN mid VDD sg13_lv_pmos w=30u l=0.3u ng=6
 * weak, so it cannot drain PG while XMB turns off, and still enough to hold
 * mid within 3 mV of VSS against the leakage of XMA at fast
-XMPD mid hold_n VSS VSS sg13_lv_nmos w=0.15u l=2u ng=1
+XMPD mid RUN VSS VSS sg13_lv_nmos w=0.15u l=2u ng=1
 
 * WIRE LOADS
 XCTAP tap VSS cparasitic c=10f
@@ -80,7 +82,7 @@ XCOUT out VSS cparasitic c=3f
 XCCM common VSS cparasitic c=2f
 XCIR in_range VSS cparasitic c=3f
 XCHD hold VSS cparasitic c=3f
-XCHN hold_n VSS cparasitic c=20f
+XCHN RUN VSS cparasitic c=20f
 XCMID mid VSS cparasitic c=10f
 XCFT foot VSS cparasitic c=5f
 XCHY hys VSS cparasitic c=2f

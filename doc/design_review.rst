@@ -323,3 +323,9 @@ step and the internal reference have their own later work.
        VDD - 0.125 V, at every corner. The conductance is not met at fast
        yet, and the path's idle current over mismatch in ``make mc`` is
        still to be recorded (both in ``signoff/pending``).
+   * - H1
+     - Ramps of 100 us or 1 ms, EN high, overshot 60 mV: the soft start
+       had ended before the monitor released PG.
+     - serious
+     - Soft start held reset until the monitor's release (RUN).
+     - Rows ``ramp_function``, ``ramp_overshoot`` over three ramps.

@@ -248,6 +248,16 @@ Benches
   numbers plots across every analysis of a deck. The noise bench selects
   each density with ``setplot previous`` after its noise run.
 
+- Once the supply monitor drove the large-error path's soft start (RUN),
+  the disabled operating point of dc and of the step benches at slow_cold
+  failed in gmin and source stepping and then in ngspice's transient
+  fallback too ('timestep too small' at an inner node of the monitor's
+  divider), where the fallback had found it before. These benches now
+  carry the 100 Gohm shunts of the startup bench, and gmin stepping
+  converges. The node set on the monitor's hold output, renamed RUN, had
+  stopped loop, noise and psrr with a node set syntax error until
+  benches/op_hints_open.spice named the new net.
+
 Planted faults
 --------------
 
@@ -445,3 +455,20 @@ Large-error path
   the solver: the 10 ns step at typ read 115.2 mV with LSODA and 190.8 mV
   with BDF, and at slow LSODA did not finish within the bench's 20 minutes.
   It was not kept. The model carries the path through the core's table.
+- The soft start timed from enable, with its capacitor charged from the
+  path's bias. With EN tied high to a slow supply ramp the bias starts long
+  before the supply monitor releases PG near 1.025 V, so the soft start had
+  timed out by the release. VFB was then still near zero, and the live
+  pull-down half swung PG down: on the 1 ms ramp at typ with 0.1 mA (a copy
+  of the ramp deck with PG saved) PG fell from 1.017 to 0.64 V within
+  0.3 us of the release, and VOUT rose to 0.939 V and rang. VOUT overshot by 59.8 mV
+  at fast with no load and 51.9 mV at fast with 0.1 mA (100 us ramp),
+  58.9 mV with 1 ms, 52.4 mV at fast_cold and 51.9 mV at slow, against
+  50 mV, and one transient stopped with 'timestep too small' at the
+  release. The ramp bench had held only a 10 us ramp, where the soft
+  start still held at the release. Fix: the monitor's hold signal leaves
+  it as a port, RUN, high once PG is released, and drives the soft start's
+  reset in place of EN, so the timing starts at the release whatever the
+  ramp. The slower ramps now overshoot by at most 13.2 mV and the 10 us
+  ramp is unchanged (signoff sim of the ramp bench at the five corners on
+  the extracted core, before and after the change, 2026-12-25).

@@ -298,7 +298,7 @@ def pass_caps(runner, condition, gates):
 CORE = f"""VSUP vdd 0 {{vdd}}
 VEN en 0 {{vdd}}
 VREF vref 0 {VREF}
-XCORE vdd 0 en vref vfb vout pg ib_ea ib_aux vout kalreg_core
+XCORE vdd 0 en vref vfb vout pg ib_ea ib_aux vout en kalreg_core
 XBIAS vdd 0 en ib_ea ib_aux ib_min kalreg_bias
 XLMIN ib_min ib_min 0 0 sg13_lv_nmos w=2u l=1u ng=1
 .nodeset v(xbias.nbias)=0.24 v(xbias.pbias)={{vdd-0.49}} v(xbias.pcascode)={{vdd-0.63}}

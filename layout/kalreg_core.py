@@ -856,12 +856,10 @@ def draw_ea(layout, devices):
     block.via(inn_x, at(quad["XM2_1"], "G"), "M1", "M4", "INN")
     block.track("INN", at(quad["XM2_1"], "G"), 0.3, inn_x)
     block.port("INN", "M4", 0.0, at(quad["XM2_1"], "G") - 0.15, 0.6, at(quad["XM2_1"], "G") + 0.15)
-    # EN also runs on to the right edge, for the soft start of the large-error path
     en = p0["XMEN"].gate
     block.via(middle(en), height(en), "M1", "M4", "EN")
-    block.track("EN", height(en), 0.3, width - 0.15)
+    block.track("EN", height(en), 0.3, middle(en))
     block.port("EN", "M4", 0.0, height(en) - 0.15, 0.6, height(en) + 0.15)
-    block.exits["EN"] = ("M4", dbox(width - 0.6, height(en) - 0.15, width, height(en) + 0.15))
     ib = a["XMT1"].gate
     block.port("IB", "M1", 0.0, ib.bottom, 0.6, ib.top)
 
@@ -1319,7 +1317,7 @@ def draw_large_error(layout, devices):
     bus("tox", n1["XMTO2"], 0, n1["XMTO2"].drain.left, n1["XMTO1"].source.right)
     bus("VSS", n1["XMTO2"], 1, n1["XMTO2"].source.left, sink.source.left + 0.2)
     bus("VSS", n2["XMUK2"], 1, 0.2, n2["XMSG"].source.right)
-    en_n_bar = bus("en_n", n2["XMSI2"], 0, n2["XMSI2"].drain.left, middle(n2["XMSR"].gate) + 0.3)
+    run_n_bar = bus("run_n", n2["XMSI2"], 0, n2["XMSI2"].drain.left, middle(n2["XMSR"].gate) + 0.3)
     reset_bar = bus("hold", n2["XMSR"], 2, n2["XMSR"].drain.left, middle(n2["XMSJ2"].gate) + 0.3)
     ready_bar = bus("ready_n", n2["XMSJ2"], 0, n2["XMSJ2"].drain.left, n2["XMSG"].strips[0])
     tk_bar = bus("tb", n2["XMTK3"], 0, n2["XMTK3"].drain.left, n2["XMTK3"].strips[-1] + 0.3)
@@ -1332,7 +1330,7 @@ def draw_large_error(layout, devices):
     pg_bar = bus("PG", p1["XMUO1"], 1, p1["XMUO1"].drain.left, rr_gate + 0.3)
     bus("VDD", p2["XMUK1"], 1, 0.2, width - 0.3)
     bus("VDD", p3["XMSC"], 1, 0.2, width - 0.3)
-    inverter_bar = bus("en_n", p2["XMSI1"], 0, p2["XMSI1"].drain.left, p2["XMSI1"].drain.right + 0.9)
+    inverter_bar = bus("run_n", p2["XMSI1"], 0, p2["XMSI1"].drain.left, p2["XMSI1"].drain.right + 0.9)
     ready_high = bus("ready_n", p2["XMSJ1"], 0, p2["XMSJ1"].drain.left, p2["XMSJ1"].drain.right + 0.9)
     rr_bar = bus("rr", p1["XMRR"], 0, p1["XMRR"].drain.left, p1["XMRR"].drain.right + 1.2)
     tp_bar = bus("rr", p2["XMTP"], 0, p2["XMTP"].strips[0] + 0.5, p2["XMTP"].drain.right)
@@ -1368,7 +1366,7 @@ def draw_large_error(layout, devices):
         return block.box("M1", gate.left - reach, gate.bottom, gate.right, gate.top, net)
 
     guard_flag = flag(n2["XMSG"], "ready_n", 1.0)
-    enable_flag = flag(p2["XMSI1"], "EN")
+    enable_flag = flag(p2["XMSI1"], "RUN")
 
     # SUPPLY STRAPS AND LINKS
     block.box("M4", 0.0, 0.0, width, 2.6, "VSS")
@@ -1432,19 +1430,19 @@ def draw_large_error(layout, devices):
 
     # SOFT-START TRACKS
     # Metal4 over the comparison row, right of the ends of the IB, NA and ua tracks, whose
-    # heights they share. EN runs below them all to its port at the left edge.
-    soft = {"EN": snap(n_top - 0.1), "ready_n": tracks["IB"], "hold": tracks["NA"], "en_n": tracks["ua"]}
+    # heights they share. RUN runs below them all to its port at the left edge.
+    soft = {"RUN": snap(n_top - 0.1), "ready_n": tracks["IB"], "hold": tracks["NA"], "run_n": tracks["ua"]}
     soft_spans = {net: [] for net in soft}
 
     def soft_reach(net, *terminals, prefer=None):
         soft_spans[net].append(block.riser(net, list(terminals) + [("M4", soft[net])], 0.4, prefer))
 
-    soft_reach("EN", ("M1", n2["XMSI2"].gate))
-    soft_reach("en_n", ("M2", en_n_bar), ("M1", n2["XMSR"].gate))
+    soft_reach("RUN", ("M1", n2["XMSI2"].gate))
+    soft_reach("run_n", ("M2", run_n_bar), ("M1", n2["XMSR"].gate))
     soft_reach("hold", ("M2", reset_bar), ("M1", n2["XMSJ2"].gate))
     soft_reach("ready_n", ("M2", ready_bar), ("M1", guard_flag), prefer=ready_bar.right - 0.2)
-    soft_reach("EN", ("M1", enable_flag), prefer=enable_flag.left + 0.2)
-    soft_reach("en_n", ("M2", inverter_bar), prefer=inverter_bar.right - 0.2)
+    soft_reach("RUN", ("M1", enable_flag), prefer=enable_flag.left + 0.2)
+    soft_reach("run_n", ("M2", inverter_bar), prefer=inverter_bar.right - 0.2)
     soft_reach("ready_n", ("M2", ready_high), prefer=ready_high.right - 0.2)
     hold_column = block.riser("hold", [("M2", p3["XMSC"].drain), ("M1", p2["XMSJ1"].gate), ("M4", soft["hold"])],
                               prefer=hold_x)
@@ -1452,14 +1450,14 @@ def draw_large_error(layout, devices):
 
     for net in ("IB", "NA", "FB", "VBP"):
         spans[net].append(0.3)
-    soft_spans["EN"].append(0.3)
+    soft_spans["RUN"].append(0.3)
     for net, xs in spans.items():
         block.track(net, tracks[net], min(xs), max(xs))
     for net, xs in soft_spans.items():
         block.track(net, soft[net], min(xs), max(xs))
     for net in ("IB", "NA", "FB", "VBP"):
         block.port(net, "M4", 0.0, tracks[net] - 0.15, 0.6, tracks[net] + 0.15)
-    block.port("EN", "M4", 0.0, soft["EN"] - 0.15, 0.6, soft["EN"] + 0.15)
+    block.port("RUN", "M4", 0.0, soft["RUN"] - 0.15, 0.6, soft["RUN"] + 0.15)
 
     # TIMING CAPACITOR
     # The plate stands over the charger and above the block, clear of the tracks of the fast
@@ -1554,12 +1552,10 @@ def draw_core(layout, ea, miller, aux, large_error):
     core.via(sense.center().x, vout_y, "M4", "M5", "VOUT")
 
     # LARGE-ERROR PATH
-    # IB, FB, NA, VBP and EN climb the gap between the amplifier and the aux on Metal3 and run
-    # under the Miller network on Metal4 to the inputs of the large-error path. The EN column
-    # stands just inside the aux's left edge, where the aux has no Metal3.
-    exits = {"IB": ea.exits["IB"][1], "fb": ea_ports["FB"][1], "na": ea_ports["NA"][1], "vbp": ea_ports["VBP"][1],
-             "EN": ea.exits["EN"][1]}
-    inputs = {"IB": "IB", "fb": "FB", "na": "NA", "vbp": "VBP", "EN": "EN"}
+    # IB, FB, NA and VBP climb the gap between the amplifier and the aux on Metal3 and run
+    # under the Miller network on Metal4 to the inputs of the large-error path.
+    exits = {"IB": ea.exits["IB"][1], "fb": ea_ports["FB"][1], "na": ea_ports["NA"][1], "vbp": ea_ports["VBP"][1]}
+    inputs = {"IB": "IB", "fb": "FB", "na": "NA", "vbp": "VBP"}
     for index, (net, start) in enumerate(exits.items()):
         x = snap(ea_box.right + 0.3 + 0.6 * index)
         end = le_ports[inputs[net]][1]
@@ -1569,6 +1565,15 @@ def draw_core(layout, ea, miller, aux, large_error):
         core.track(net, y1, start.right - 0.15, x)
         core.wire("M3", [(x, y1), (x, y2)], 0.3, net)
         core.track(net, y2, x, end.left + 0.15)
+
+    # RUN rises from its port at the lower edge on Metal3, in the next column, which stands
+    # just inside the aux's left edge, where the aux has no Metal3 but its VSS stack at the
+    # edge, 0.45 um away.
+    run_x = snap(ea_box.right + 0.3 + 0.6 * len(exits))
+    run_end = le_ports["RUN"][1]
+    core.via(run_x, height(run_end), "M3", "M4", "RUN")
+    core.wire("M3", [(run_x, 0.15), (run_x, height(run_end))], 0.3, "RUN")
+    core.track("RUN", height(run_end), run_x, run_end.left + 0.15)
 
     # PG straight down to its track
     # A pin over the aux's PG tap joins it on Metal3 and shares its cuts, because a second
@@ -1604,6 +1609,7 @@ def draw_core(layout, ea, miller, aux, large_error):
         core.port(name, layer, shape.left, shape.bottom, shape.right, shape.top)
     core.port("VSS", "M4", 0.0, 0.0, 1.0, 2.6)
     core.port("VDD", "M4", 0.0, row_top - 2.3, 1.0, row_top)
+    core.port("RUN", "M3", run_x - 0.15, 0.0, run_x + 0.15, 0.6)
     core.port("PG", "M4", width - 0.6, pg_y - 0.5, width, pg_y + 0.5)
     core.port("VOUT", "M4", width - 0.6, vout_y - 0.3, width, vout_y + 0.3)
     core.port("VDIS", "M3", width - 0.6, strip[0], width, strip[1])  # under the VOUT port

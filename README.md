@@ -13,7 +13,7 @@ kalreg is a capacitor-less LDO hard macro for the 0.9 V core rail of an accelera
                    │  aux: Cs ─ class-B pair ──┤ sink,      │   │
                    │   (senses VOUT, drives PG)│ discharge  │   │
  EN ─ bias (beta multiplier + start-up) ───────┘   divider 1:5 (VFB = 5/6 VOUT)
- VDD, VREF ─ supply monitor ─ holds PG at VDD until VDD is in range
+ VDD, VREF ─ supply monitor ─ holds PG at VDD until VDD reaches 1.025 V
 ```
 
 The drawn core (kalreg_ea, kalreg_large_error, kalreg_miller and kalreg_aux) is placed by `layout/kalreg_core.py` and simulated from its extraction in every bench. The pass array, divider, bias and supply monitor stay schematic.
