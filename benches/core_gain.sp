@@ -22,7 +22,10 @@ REN ens en 1k
 * operating point where it was and holds VOUT at every frequency. (A 1 F hold
 * served before, but where ngspice reaches the operating point only by its
 * transient fallback, the 1 F kept VOUT at 0 V and PG went to ground.)
-XCORE vdd 0 en vref vfb vout pg ib_ea ib_aux vout run kalreg_core
+* The core's RUN is tied to EN, where the monitor's RUN stands in every state
+* of this bench. With RUN on the monitor's latch, pinning VOUT moved the
+* operating point at typ and 20 mA.
+XCORE vdd 0 en vref vfb vout pg ib_ea ib_aux vout en kalreg_core
 XPASS vdd 0 en pg vout ib_min kalreg_pass
 XDIV vout vfbd 0 kalreg_divider
 XBIAS vdd 0 en ib_ea ib_aux ib_min kalreg_bias

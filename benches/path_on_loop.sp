@@ -23,7 +23,10 @@ REN ens en 1k
 .param ihold = 0 vac = 1 iac = 0
 
 * REGULATOR OPENED AT THE PASS GATE
-XCORE vdd 0 en vref vfb vout pgc ib_ea ib_aux vout run kalreg_core
+* The core's RUN is tied to EN, where the monitor's RUN stands in every state
+* of this bench. With RUN on the monitor's latch, the DC sweep of the hold
+* current stopped with 'timestep too small' at 2.5 uA at typ.
+XCORE vdd 0 en vref vfb vout pgc ib_ea ib_aux vout en kalreg_core
 VINJ pg pgc dc 0 ac {vac}
 IINJ 0 pgc dc 0 ac {iac}
 IHOLD 0 pgc dc {ihold}

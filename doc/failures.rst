@@ -256,7 +256,12 @@ Benches
   carry the 100 Gohm shunts of the startup bench, and gmin stepping
   converges. The node set on the monitor's hold output, renamed RUN, had
   stopped loop, noise and psrr with a node set syntax error until
-  benches/op_hints_open.spice named the new net.
+  benches/op_hints_open.spice named the new net. In .ci/run on a clean
+  clone of commit 5fc40ff the path_on_loop bench's DC sweep of the hold
+  current stopped with 'timestep too small' at 2.5 uA at every corner and
+  load, and core_gain's pinned operating point moved at typ and 20 mA.
+  Both benches now tie the core's RUN to EN, where the monitor's RUN
+  stands in every state they hold, and read as before the change.
 
 Planted faults
 --------------
