@@ -1,11 +1,11 @@
-.. Generated from run .ci/run on a clean clone of commit 4d1989a, 2026-12-25 by
-   python3 -m kalreg.characteristics /tmp/ci/build/signoff/kalreg/spec/values.csv doc/characteristics.rst --run '.ci/run on a clean clone of commit 4d1989a, 2026-12-25'
+.. Generated from run .ci/run on a clean clone of commit 5fc40ff, 2026-12-25 by
+   python3 -m kalreg.characteristics /tmp/ci/main/build/signoff/kalreg/spec/values.csv doc/characteristics.rst --run '.ci/run on a clean clone of commit 5fc40ff, 2026-12-25'
    Edit the generator, not this file.
 
 Characteristics
 ===============
 
-These are the figures of run .ci/run on a clean clone of commit 4d1989a, 2026-12-25. The corners are typ (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 105 C), slow_cold (ss, 1.14 V, 0 C), fast (ff, 1.32 V, 105 C), fast_cold (ff, 1.32 V, 0 C).
+These are the figures of run .ci/run on a clean clone of commit 5fc40ff, 2026-12-25. The corners are typ (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 105 C), slow_cold (ss, 1.14 V, 0 C), fast (ff, 1.32 V, 105 C), fast_cold (ff, 1.32 V, 0 C).
 Minimum and maximum are taken over every corner, load and mismatch sample of a row, and typical
 is the typ corner alone. The worst value is the one with the least margin to its limit. A unit
 is given with the limit, and the last column tells which netlist the figure was simulated on.
@@ -64,7 +64,7 @@ Specification
      - Phase margin of the whole loop at 0.1, 2 and 20 mA
      - at least 45 deg
      - 75.63
-     - 82.62 (iload=100u) to 95.36 (iload=2m)
+     - 82.67 (iload=100u) to 95.36 (iload=2m)
      - 103
      - fast iload=100u
      - extracted core
@@ -72,7 +72,7 @@ Specification
      - Undershoot, 1 to 20 mA step with 10 ns edges
      - at most 150 mV
      - 100.3
-     - 114.9
+     - 114.8
      - 142.1
      - slow
      - extracted core
@@ -87,9 +87,9 @@ Specification
    * - load_regulation
      - Load regulation, 0.1 to 20 mA, 1.14 V, slow and hot
      - at most 20 mV
-     - 0.2633
+     - 0.2669
      - none at typ
-     - 0.2633
+     - 0.2669
      - slow
      - extracted core
    * - quiescent_current
@@ -105,15 +105,15 @@ Specification
      - at most 10 us
      - 2.835
      - 3.863 to 4.054
-     - 5.378
+     - 5.377
      - slow_cold
      - extracted core
    * - startup_overshoot
      - Output overshoot during start-up
      - at most 50 mV
-     - 3.401e-06
-     - 0.0004299 to 0.1344
-     - 0.1476
+     - 3.393e-06
+     - 0.0004309 to 0.1342
+     - 0.1474
      - slow
      - extracted core
    * - bias_startup
@@ -127,24 +127,24 @@ Specification
    * - model_agreement
      - Model undershoot against the transistors, 1 to 20 mA step
      - at most 20 %
-     - 0.2361
-     - 0.2361
-     - 0.2361
+     - 0.1952
+     - 0.1952
+     - 0.1952
      - typ
      - model, from block runs on the extracted core
    * - psrr (stretch)
      - PSRR at 1 MHz, 20 mA load, 1.2 V supply
      - at least 20 dB
-     - -0.5766
-     - -0.4765
-     - -0.3431
+     - -0.5756
+     - -0.47
+     - -0.3425
      - slow vdd=1.2
      - extracted core
    * - output_noise (stretch)
      - Output noise 10 Hz to 1 MHz, estimate from .noise
      - at most 200 uV
      - 66.14
-     - 70.72 to 76.03
+     - 70.72 to 75.96
      - 86.34
      - fast
      - extracted core
@@ -240,24 +240,24 @@ These rows hold cases of the design review that no row of the specification cove
    * - startup_before_en
      - Output before enable, with no load and with the resistive start-up loads (review R6, D3)
      - at most 0.01 V
-     - 5.056e-08
-     - 1.696e-06 to 7.742e-06
+     - 2.872e-08
+     - 1.671e-06 to 7.742e-06
      - 0.001461
      - fast
      - extracted core
    * - step_bounce
      - Bounce after the undershoot and after the overshoot, as a share of each (review R3, S1)
      - at most 33.3 %
-     - 2.839e-06
-     - 0.0001108 to 17.91
-     - 17.91
+     - 7.025e-06
+     - 0.00012 to 17.9
+     - 17.9
      - typ
      - extracted core
    * - step_light_bounce
      - Bounce after a 0.1 to 2 mA step and back, as a share of each excursion (review E4)
      - at most 33.3 %
-     - 1.309e-06
-     - 4.862 to 17.44
+     - 1.501e-06
+     - 4.843 to 17.44
      - 23.19
      - fast
      - extracted core
@@ -272,17 +272,17 @@ These rows hold cases of the design review that no row of the specification cove
    * - step_slow_overshoot
      - Overshoot, 1 <-> 20 mA step with 100 ns edges (review G1)
      - at most 150 mV
-     - 111
-     - 134.8
+     - 111.1
+     - 134.9
      - 173.3
      - slow
      - extracted core
    * - step_slow_bounce
      - Bounce after a 1 to 20 mA step with 100 ns edges and back, as a share of each excursion (review G1)
      - at most 33.3 %
-     - 7.278e-06
-     - 2.484e-05 to 22.49
-     - 23
+     - 4.946e-06
+     - 2.831e-05 to 22.47
+     - 22.97
      - fast_cold
      - extracted core
    * - step_wide_undershoot
@@ -297,24 +297,24 @@ These rows hold cases of the design review that no row of the specification cove
      - Overshoot, 0.1 <-> 20 mA step with 10 ns edges (review G2)
      - at most 150 mV
      - 128.6
-     - 147.4
-     - 197.9
+     - 147.2
+     - 198
      - fast
      - extracted core
    * - step_wide_bounce
      - Bounce after a 0.1 to 20 mA step and back, as a share of each excursion (review G2)
      - at most 33.3 %
-     - 0.0003834
-     - 5.939 to 15.13
+     - 0.0003831
+     - 5.943 to 15.13
      - 15.13
      - typ
      - extracted core
    * - step_recovery
      - Time from each load edge until the output stays within 1% (review S1)
      - at most 5 us
-     - 0.1466
-     - 0.352 to 0.4649
-     - 0.6491
+     - 0.1465
+     - 0.3516 to 0.4642
+     - 0.6488
      - fast
      - extracted core
    * - step_train_undershoot
@@ -328,26 +328,26 @@ These rows hold cases of the design review that no row of the specification cove
    * - step_train_overshoot
      - Worst rise above the DC level over the same train (review D2)
      - at most 150 mV
-     - 105
+     - 104.9
      - 112.3
      - 140.9
      - fast
      - extracted core
    * - ramp_function
-     - Regulated output after a 10 us supply ramp with EN tied high (review S2)
+     - Regulated output after a supply ramp of 10 us, 100 us or 1 ms with EN tied high, no load and 0.1 mA (review S2)
      - 0.864 to 0.936 V
-     - 0.9013
-     - 0.9014
+     - 0.9012
+     - 0.9014 (rload=1e9 tramp=100u) to 0.9014 (rload=9k tramp=10u)
      - 0.9045
-     - fast
+     - fast rload=9k tramp=10u
      - extracted core
    * - ramp_overshoot
-     - Output overshoot during a 10 us supply ramp with EN tied high (review S2)
+     - Output overshoot during a supply ramp of 10 us, 100 us or 1 ms with EN tied high, no load and 0.1 mA (review S2)
      - at most 50 mV
-     - 0.04552
-     - 0.1335
-     - 33.6
-     - fast
+     - 0.04648
+     - 0.1332 (rload=9k tramp=10u) to 10.97 (rload=1e9 tramp=100u)
+     - 38.82
+     - fast rload=1e9 tramp=10u
      - extracted core
    * - model_undershoot
      - Undershoot that the model predicts for the 1 to 20 mA step with 10 ns edges, from the block runs at each corner

@@ -127,7 +127,8 @@ With EN low the bias stops, PG is held at VDD, VOUT is discharged to VSS
 and the supply draws leakage only. The supply monitor holds PG at VDD
 until EN is high and the supply reaches about 1.025 V, below the 1.14 V
 of the operating range (on a 100 us ramp, as the monitor's schematic
-notes; 1.023 V on the 1 ms ramps of the run below), and then releases it. The large-error path's
+notes; 1.023 V on the 1 ms ramps at typ and fast in copies of the ramp
+deck with RUN saved), and then releases it. The large-error path's
 pull-down half stays off from that release until its soft start has timed
 out, 5.9 us at fast and 9.6 us at slow_cold (copies of the startup deck
 that signoff sim wrote for the schematic, with the timing node saved), so
@@ -136,11 +137,11 @@ After an enable edge the release follows EN by about 40 ns. With EN tied
 high, supply ramps of 10 us, 100 us and 1 ms, with no load and with
 0.1 mA, overshoot the output by at most 38.8 mV at any corner, the 10 us
 ramp at fast with no load, and the slower ramps by at most 13.2 mV
-(signoff sim of the ramp bench at the five corners on the extracted core,
-working tree of the commit that moved the soft start to the release,
-2026-12-25). At fast_cold with no load, VOUT rings at about 2.7 MHz by up
-to 19 mV from its mean in the last microseconds of the 100 us ramp and
-for about 4 us after it ends (the same run).
+(.ci/run on a clean clone of commit 5fc40ff, 2026-12-25). At fast_cold
+with no load, VOUT rings at about 2.7 MHz by up to 19 mV from its mean in
+the last microseconds of the 100 us ramp and for about 4 us after it ends
+(waveforms of signoff sim of the ramp bench on the same design, read with
+PG saved); the cause is not traced yet.
 
 Electrical characteristics
 --------------------------

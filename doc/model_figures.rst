@@ -1,5 +1,5 @@
-.. Generated from run .ci/run on a clean clone of commit 4d1989a, 2026-12-25 by
-   python3 -m kalreg.model_table /tmp/ci/build/signoff/kalreg/spec/model /tmp/ci/build/signoff/kalreg/spec/values.csv doc/model_figures.rst
+.. Generated from run .ci/run on a clean clone of commit 5fc40ff, 2026-12-25 by
+   python3 -m kalreg.model_table /tmp/ci/main/build/signoff/kalreg/spec/model /tmp/ci/main/build/signoff/kalreg/spec/values.csv doc/model_figures.rst
    Edit the generator, not this file.
 
 .. list-table::
@@ -18,29 +18,29 @@
      - 132.1
      - 98.73
    * - Undershoot, 1 to 20 mA in 10 ns (mV), transistors (row undershoot)
-     - 114.9
+     - 114.8
      - 142.1
      - 113.2
      - 133.3
      - 100.3
    * - Overshoot, 20 to 1 mA in 10 ns (mV), model
-     - 104.7
-     - 126.8
-     - 107.4
-     - 103.4
-     - 83.4
+     - 103.8
+     - 126.9
+     - 110.7
+     - 104
+     - 82.17
    * - Overshoot, 20 to 1 mA in 10 ns (mV), transistors (row overshoot)
      - 113.6
      - 134.1
-     - 110.4
+     - 110.5
      - 144.7
      - 106.4
    * - Recovery to 1% (us), model
-     - 0.2251
-     - 0.3309
-     - 0.1092
-     - 0.5289
-     - 0.1864
+     - 0.1753
+     - 0.3306
+     - 0.09863
+     - 0.533
+     - 0.0636
    * - Phase margin at 0.1 mA (deg), model
      - 75.47
      - no figure, loop gain negative at DC
@@ -72,11 +72,11 @@
      - 82.55
      - 68.95
    * - Output noise, 10 Hz to 1 MHz at 0.1 mA (uVrms), transistors (row output_noise)
-     - 76.03
+     - 75.96
      - 85.17
-     - 76.15
+     - 76.1
      - 86.34
-     - 70.31
+     - 70.23
    * - Aux slope gain at 10 mV/ns, sink half (pF), model
      - 40.1
      - 32.86
