@@ -133,15 +133,16 @@ pull-down half stays off from that release until its soft start has timed
 out, 5.9 us at fast and 9.6 us at slow_cold (copies of the startup deck
 that signoff sim wrote for the schematic, with the timing node saved), so
 a load step in that window is held by the main loop and the aux alone.
-After an enable edge the release follows EN by about 40 ns. With EN tied
+After an enable edge the release follows EN by about 40 ns (the same
+copies, 31 ns at fast and 39 ns at slow_cold). With EN tied
 high, supply ramps of 10 us, 100 us and 1 ms, with no load and with
 0.1 mA, overshoot the output by at most 38.8 mV at any corner, the 10 us
 ramp at fast with no load, and the slower ramps by at most 13.2 mV
 (.ci/run on a clean clone of commit 5fc40ff, 2026-12-25). At fast_cold
 with no load, VOUT rings at about 2.7 MHz by up to 19 mV from its mean in
 the last microseconds of the 100 us ramp and for about 4 us after it ends
-(waveforms of signoff sim of the ramp bench on the same design, read with
-PG saved); the cause is not traced yet.
+(VOUT as signoff sim of the ramp bench wrote it on the same design, and
+copies of that run's deck with PG saved); the cause is not traced yet.
 
 Electrical characteristics
 --------------------------

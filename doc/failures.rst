@@ -257,11 +257,14 @@ Benches
   converges. The node set on the monitor's hold output, renamed RUN, had
   stopped loop, noise and psrr with a node set syntax error until
   benches/op_hints_open.spice named the new net. In .ci/run on a clean
-  clone of commit 5fc40ff the path_on_loop bench's DC sweep of the hold
-  current stopped with 'timestep too small' at 2.5 uA at every corner and
-  load, and core_gain's pinned operating point moved at typ and 20 mA.
-  Both benches now tie the core's RUN to EN, where the monitor's RUN
-  stands in every state they hold, and read as before the change.
+  clone of commit 5fc40ff, 6 of the 15 path_on_loop runs did not reach the
+  held state: the DC sweep of the hold current stopped with 'timestep too
+  small' at typ at 0.1 and 1 mA (at 1.5 and 2.5 uA) and at slow_cold at
+  0.1 mA, and VOUT jumped past 40 mV at slow at 0.1 and 20 mA and at
+  slow_cold at 20 mA; the other 9 gave the negative DC loop gain that
+  path_on_margin lists. core_gain's pinned operating point moved at typ
+  and 20 mA. Both benches now tie the core's RUN to EN, where the
+  monitor's RUN stands in every state they hold.
 
 Planted faults
 --------------
