@@ -329,3 +329,8 @@ step and the internal reference have their own later work.
      - serious
      - Soft start held reset until the monitor's release (RUN).
      - Rows ``ramp_function``, ``ramp_overshoot`` over three ramps.
+   * - H2
+     - A release 200 ns after a 1 to 20 mA step overshot 162 mV at fast.
+     - minor
+     - Not repaired yet.
+     - Row ``step_pulse_overshoot``, listed in ``signoff/pending``.

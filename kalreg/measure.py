@@ -460,6 +460,30 @@ def droop(time, vout, iload):
     return figures
 
 
+def pulse(time, vout, iload, before=0.5e-6):
+    """Overshoot (mV) after a short load pulse, above the light-load level ahead of it, and the level's share still to recover at the release (mV).
+
+    The pulse is one rise and one fall of iload. The light-load level is the mean of vout over before
+    ahead of the rising edge, and the run must settle back within 1% of it after the falling edge.
+    """
+    time = _check_time(time, [vout, iload])
+    vout = np.asarray(vout, dtype=float)
+    iload = np.asarray(iload, dtype=float)
+    rises, falls = edges(time, iload, True), edges(time, iload, False)
+    if len(rises) != 1 or len(falls) != 1 or falls[0] < rises[0]:
+        raise MeasureError(f"iload has {len(rises)} rising and {len(falls)} falling edges, not one pulse")
+    start = _edge_start(time, iload, rises[0])
+    release = _edge_start(time, iload, falls[0])
+    if start - before < time[0]:
+        raise MeasureError(f"less than {before * 1e6:g} us of level before the pulse")
+    level = _mean(time, vout, start - before, start)
+    times, values = _clip(time, vout, release, float(time[-1]))
+    if _enters_for_good(times, values - level, 0.01 * abs(level)) is None:
+        raise MeasureError("vout does not settle back within 1% of its level before the pulse")
+    return {"overshoot_mv": (values.max() - level) * 1e3, "release_mv": (values[0] - level) * 1e3,
+            "hold_ns": (release - start) * 1e9}
+
+
 def train(time, vout, iload, before=0.5e-6, least=12):
     """Worst excursion (mV) below and above the DC level of the load that each edge of a step train leads to.
 
@@ -700,6 +724,13 @@ def _step_train(plots, options):
             ("train_edges", found["edges"]), ("train_light_v", found["light_v"]), ("train_heavy_v", found["heavy_v"])], []
 
 
+def _step_pulse(plots, options):
+    plot = plots[0]
+    found = pulse(plot.get("time"), plot.get("vout"), plot.get("iload"))
+    return [("pulse_overshoot_mv", found["overshoot_mv"]), ("pulse_release_mv", found["release_mv"]),
+            ("pulse_hold_ns", found["hold_ns"])], []
+
+
 def _startup(plots, options):
     *runs, disabled = plots
     time = _check_time(disabled.get("time"), [disabled.get("vout"), disabled.get("en")])
@@ -852,6 +883,7 @@ COMMANDS = {
     "loop": (_loop, ["loop.raw"]),
     "step": (_step, ["step.raw"]),
     "step_train": (_step_train, ["step_train.raw"]),
+    "step_pulse": (_step_pulse, ["step_pulse.raw"]),
     "startup": (_startup, ["startup_light.raw", "startup_heavy.raw", "startup_off.raw"]),
     "ramp": (_ramp, ["ramp.raw"]),
     "bias": (_bias, ["bias_en.raw", "bias_ramp.raw", "bias_ramp10.raw"]),

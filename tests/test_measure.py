@@ -219,6 +219,28 @@ def test_step_train_ending_light_fails():
         measure.train(vectors["time"], vectors["vout"], vectors["iload"])
 
 
+# LOAD PULSE
+
+def test_step_pulse_figures(tmp_path):
+    vectors, expected = synthetic.load_pulse()
+    rawfile.write_raw(tmp_path / "step_pulse.raw", vectors)
+    found = figures(run(tmp_path, "step_pulse"))
+    for name, value in expected.items():
+        assert found[name] == [pytest.approx(value, abs=0.01)]
+
+
+def test_step_pulse_unsettled_fails():
+    vectors, _ = synthetic.load_pulse(unsettled=True)
+    with pytest.raises(measure.MeasureError, match="does not settle back"):
+        measure.pulse(vectors["time"], vectors["vout"], vectors["iload"])
+
+
+def test_step_pulse_needs_one_pulse():
+    vectors, _ = synthetic.step_train()
+    with pytest.raises(measure.MeasureError, match="not one pulse"):
+        measure.pulse(vectors["time"], vectors["vout"], vectors["iload"])
+
+
 # WORST-CASE PICKS
 
 def test_worst_pick_in_both_orders():

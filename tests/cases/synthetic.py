@@ -106,6 +106,22 @@ def slow_step():
     return {"time": time, "vout": vout, "iload": iload}, {"undershoot_mv": 16.0, "overshoot_mv": 10.0, "bounce_mv": [0.0, 0.0]}
 
 
+def load_pulse(unsettled=False):
+    """1 to 20 mA at 5 us and back after 200 ns (edge starts, 10 ns edges), sampled every 1 ns.
+
+    vout stands at 0.902 V at 1 mA. It dips 100 mV on the rise and has recovered to 0.915 V when the
+    load falls, then peaks at 1.042 V 30 ns later, 140 mV above its level, and settles back to 0.902 V
+    by 7 us. unsettled leaves it 20 mV high to the end of the run.
+    """
+    rise, fall = 5e-6, 5.2e-6
+    time = np.arange(0, 12e-6 + 0.5e-9, 1e-9)
+    iload = _ramps(time, [(0, 1e-3), (rise, 1e-3), (rise + 10e-9, 20e-3), (fall, 20e-3), (fall + 10e-9, 1e-3), (time[-1], 1e-3)])
+    final = 0.922 if unsettled else 0.902
+    vout = _ramps(time, [(0, 0.902), (rise, 0.902), (rise + 20e-9, 0.802), (fall, 0.915), (fall + 30e-9, 1.042),
+                         (7e-6, final), (time[-1], final)])
+    return {"time": time, "vout": vout, "iload": iload}, {"pulse_overshoot_mv": 140.0, "pulse_release_mv": 13.0, "pulse_hold_ns": 200.0}
+
+
 def step_train(dips=((1, 120.0), (4, 90.0)), peaks=((2, 70.0), (5, 110.0)), edges=13):
     """1 <-> 20 mA every 1 us from 3 us, ending on a 20 mA plateau, with dips and peaks of known size.
 
