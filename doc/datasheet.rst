@@ -40,7 +40,10 @@ off at rest whatever the input pair's offset, and while one fold current
 exceeds twice the other it drives PG with the excess times a replica of the
 pass current, and sinks current at VOUT while the output stands high. Each
 fold node has a clamp that keeps it out of cut-off, so the path lets go as
-soon as the error reverses. The pass array
+soon as the error reverses. A 50 fF capacitor from VOUT to the copy of the
+first fold current that the boost and the path compare turns both pull-down
+stages off while the output is still rising back after a load step, so VOUT
+does not pass its level on the way up. The pass array
 (kalreg_pass), the divider, the bias and the supply monitor are schematic
 blocks of the same macro.
 

@@ -332,5 +332,6 @@ step and the internal reference have their own later work.
    * - H2
      - A release 200 ns after a 1 to 20 mA step overshot 162 mV at fast.
      - minor
-     - Not repaired yet.
-     - Row ``step_pulse_overshoot``, listed in ``signoff/pending``.
+     - A 50 fF lead from VOUT into NA ends the pull-down boost and path
+       before the recovery overshoots.
+     - Row ``step_pulse_overshoot``.

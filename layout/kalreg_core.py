@@ -30,6 +30,7 @@ AMPLIFIER = "cells/kalreg_ea.spice"  # sizes and nets of every drawn device
 AUXILIARY = "cells/kalreg_aux.spice"
 LARGE_ERROR = "cells/kalreg_large_error.spice"
 MILLER = "cells/kalreg_miller.spice"
+CORE = "cells/kalreg_core.spice"
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 
 # Drawn units and fingers per unit, where a device is not drawn as one PCell of its own ng
@@ -1498,7 +1499,7 @@ def draw_large_error(layout, devices):
 
 # CORE
 
-def draw_core(layout, ea, miller, aux, large_error):
+def draw_core(layout, ea, miller, aux, large_error, lead):
     """The four blocks, the supply straps across the whole core and the PG and VOUT tracks
     between the lower row and the Miller network."""
     core = Block(layout, "kalreg_core")
@@ -1565,6 +1566,20 @@ def draw_core(layout, ea, miller, aux, large_error):
         core.track(net, y1, start.right - 0.15, x)
         core.wire("M3", [(x, y1), (x, y2)], 0.3, net)
         core.track(net, y2, x, end.left + 0.15)
+
+    # LEAD CAPACITOR
+    # The plate lies over the amplifier's right edge at the height of NA, with its top plate
+    # on NA through a via stack on NA's track, so NA gains only a short TopMetal1 tab. A
+    # Metal5 leg takes the lower plate up to the VOUT track.
+    side = lead["w"]
+    na_y = height(ea_ports["NA"][1])
+    na_x = snap(ea_box.right + 0.3)
+    lower, upper = core.mim(side, snap(ea_box.right - 1.4 - side - 1.2), snap(na_y - (side + 1.2) / 2), *lead["nodes"][:2])
+    core.via(na_x, na_y, "M4", "TM1", "na")
+    core.box("TM1", upper.right - 0.5, na_y - 0.82, na_x, na_y + 0.82, "na")
+    leg = lower.left + 0.8
+    core.box("M5", leg - 0.5, lower.top - 0.5, leg + 0.5, vout_y + 0.31, "VOUT")
+    core.via(leg, vout_y, "M4", "M5", "VOUT")
 
     # RUN rises from its port at the lower edge on Metal3, in the next column, which stands
     # just inside the aux's left edge, where the aux has no Metal3 but its VSS stack at the
@@ -1652,7 +1667,7 @@ def main():
     miller = draw_miller(layout, read_devices(MILLER))
     aux = draw_aux(layout, read_devices(AUXILIARY), ea.cell.dbbox().top)
     large_error = draw_large_error(layout, read_devices(LARGE_ERROR))
-    core = draw_core(layout, ea, miller, aux, large_error)
+    core = draw_core(layout, ea, miller, aux, large_error, read_devices(CORE)["XCNA"])
     problems = []
     for block in (ea, miller, aux, large_error, core):
         problems += block.check_shorts()
