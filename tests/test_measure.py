@@ -182,10 +182,11 @@ def test_step_with_load_current_of_wrong_sign_fails(tmp_path):
 
 # STEP TRAIN
 
-def test_step_train_figures(tmp_path):
-    vectors, expected = synthetic.step_train()
-    rawfile.write_raw(tmp_path / "step_train.raw", vectors)
-    found = figures(run(tmp_path, "step_train"))
+@pytest.mark.parametrize("command, make", [("step_train", synthetic.step_train), ("step_pulse", synthetic.load_pulse)])
+def test_train_and_pulse_figures(tmp_path, command, make):
+    vectors, expected = make()
+    rawfile.write_raw(tmp_path / f"{command}.raw", vectors)
+    found = figures(run(tmp_path, command))
     for name, value in expected.items():
         assert found[name] == [pytest.approx(value, abs=0.01)]
 
@@ -220,14 +221,6 @@ def test_step_train_ending_light_fails():
 
 
 # LOAD PULSE
-
-def test_step_pulse_figures(tmp_path):
-    vectors, expected = synthetic.load_pulse()
-    rawfile.write_raw(tmp_path / "step_pulse.raw", vectors)
-    found = figures(run(tmp_path, "step_pulse"))
-    for name, value in expected.items():
-        assert found[name] == [pytest.approx(value, abs=0.01)]
-
 
 def test_step_pulse_unsettled_fails():
     vectors, _ = synthetic.load_pulse(unsettled=True)
