@@ -480,29 +480,28 @@ Large-error path
   ramp. The slower ramps now overshoot by at most 13.2 mV and the 10 us
   ramp is unchanged (signoff sim of the ramp bench at the five corners on
   the extracted core, before and after the change, 2026-12-25).
-- A release to 1 mA 200 to 300 ns after a 1 to 20 mA step overshot by
-  161.7 mV at fast and 156.1 mV at slow against 150 mV (step_pulse bench,
-  signoff sim at the five corners on the extracted core, 2026-12-25). The
-  step and the step train had released only after 15 us and 1 us at
-  20 mA. Saving the currents into PG on the schematic showed the cause.
-  The aux takes the first dip, and the pull-down half of the path turns
-  on about 50 ns later and drives the recovery at about 1 mV/ns. It stays
-  on for another 20 to 30 ns after VOUT has passed its level, because
-  the first fold node must come back from its clamp at a fraction of its
-  0.25 uA, so VOUT rose about 20 mV past its level and came back only
-  after several hundred ns. A release in that window starts 18 to 24 mV
-  high with PG still low. Fix: a 50 fF capacitor from VOUT to NA, the
-  copy of the first fold current that the boost and the path compare.
-  A rising output then turns both pull-down stages off before the fold
-  node has recovered, and a falling one turns them on sooner. At rest
-  both comparisons are off, and the loop's phase margin moved by at most
-  0.5 degrees (loop bench, same runs). With it
-  the same runs give at most 146.9 mV (fast, 300 ns), the 100 ns edges
-  gain 7 to 10 mV of undershoot, the aux-on loop no longer rings by itself
-  at slow and fast, and the step train's overshoot rises by up to 4.4 mV,
-  because its releases no longer meet the dip that followed the
-  recovery's overshoot. 100 fF left VOUT 14 mV short of its level at the
-  200 ns release on the schematic and was not taken. With the
-  capacitor, two transients of the ramp bench stopped with 'timestep too
-  small', one at the monitor's release on the 1 ms ramp at slow_cold, and
-  that bench now carries the 100 Gohm shunts of the step benches.
+- A release to 1 mA 200 to 300 ns after a 1 to 20 mA step overshot by 161.7
+  mV at fast and 156.1 mV at slow against 150 mV (step_pulse bench, signoff
+  sim at the five corners on the extracted core, 2026-12-25). The step and
+  the step train had released only after 15 us and 1 us at 20 mA. Saving the
+  currents into PG on the schematic showed the cause. The aux takes the
+  first dip, and the pull-down half of the path turns on about 50 ns later
+  and drives the recovery at about 1 mV/ns. It stays on for another 20 to 30
+  ns after VOUT has passed its level, because the first fold node must come
+  back from its clamp at a fraction of its 0.25 uA, so VOUT rose about 20 mV
+  past its level and came back only after several hundred ns. A release in
+  that window starts 18 to 24 mV high with PG still low. Fix: a 50 fF
+  capacitor from VOUT to NA, the copy of the first fold current that the
+  boost and the path compare. A rising output then turns both pull-down
+  stages off before the fold node has recovered, and a falling one turns
+  them on sooner. At rest both comparisons are off, and the loop's phase
+  margin moved by at most 0.5 degrees (loop bench, same runs). With it the
+  same runs give at most 146.9 mV (fast, 300 ns), the undershoot with 100 ns
+  edges falls by 6.7 to 9.7 mV, the aux-on loop no longer rings by itself at
+  slow and fast, and the step train's overshoot rises by up to 4.4 mV,
+  because its releases no longer meet the dip that followed the recovery's
+  overshoot. 100 fF left VOUT 14 mV short of its level at the 200 ns release
+  on the schematic and was not taken. With the capacitor, two transients of
+  the ramp bench stopped with 'timestep too small', one at the monitor's
+  release on the 1 ms ramp at slow_cold, and that bench now carries the 100
+  Gohm shunts of the step benches.

@@ -183,7 +183,11 @@ def size(value):
 # PASSIVES OF THE CORE
 
 def passives(runner, condition, decaps):
-    """Rz, Cc and the sense capacitors, found in the core's netlist by what they connect, and the tile's decap, valued at the corner."""
+    """Rz, Cc and the sense capacitors, found in the core's netlist by what they connect, and the tile's decap, valued at the corner.
+
+    The lead capacitor from VOUT to NA acts only through the large-error comparisons, which the model
+    takes from the core's table, so it is left out.
+    """
     ports, lines = flattened(runner.netlist, "kalreg_core")
     for port in ("PG", "VOUT"):
         if port not in ports:
@@ -195,7 +199,7 @@ def passives(runner, condition, decaps):
         raise BlockError(f"{len(zero)} rppd devices on PG, expected exactly one (Rz)")
     middle = [node for node in zero[0][1][:2] if node != "PG"][0]
     miller = [item for item in capacitors if set(item[1]) == {middle, "VOUT"}]
-    sense = [item for item in capacitors if "VOUT" in item[1] and middle not in item[1]]
+    sense = [item for item in capacitors if "VOUT" in item[1] and not {middle, "na"} & set(item[1])]
     if not miller:
         raise BlockError("no cap_cmim between Rz and VOUT (Cc)")
     if len(sense) != 2:
