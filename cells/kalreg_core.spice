@@ -19,9 +19,9 @@ XAUX  VDD VSS VOUT PG IB_AUX kalreg_aux
 * The lead capacitor adds the output's slope to NA, the copy of the first
 * fold current that the class-AB boost and the large-error path compare. A
 * rising output then turns the pull-down boost and path off before the fold
-* node has come back from its clamp, so the recovery from a load step does
-* not overshoot, and a falling output turns them on sooner. At rest both
-* comparisons are off, so the small-signal loop does not see it.
-XCNA  na   VOUT cap_cmim w=5.8u l=5.8u  ; 50 fF, 100 fF slowed the recovery to 14 mV short at 200 ns
+* node has come back from its clamp, so the recovery from a load step passes
+* its level by a few mV only, and a falling output turns them on sooner. At
+* rest both comparisons are off, so the small-signal loop does not see it.
+XCNA  na   VOUT cap_cmim w=5.8u l=5.8u  ; 50 fF, 100 fF left VOUT 14 mV short at a release 200 ns after the step
 
 .ends kalreg_core

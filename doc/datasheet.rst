@@ -43,7 +43,8 @@ fold node has a clamp that keeps it out of cut-off, so the path lets go as
 soon as the error reverses. A 50 fF capacitor from VOUT to the copy of the
 first fold current that the boost and the path compare turns both pull-down
 stages off while the output is still rising back after a load step, so VOUT
-does not pass its level on the way up. The pass array
+passes its 20 mA level by at most 5.8 mV on the way up (slow, step bench in
+the named run). The pass array
 (kalreg_pass), the divider, the bias and the supply monitor are schematic
 blocks of the same macro.
 
@@ -108,16 +109,18 @@ Operating conditions
      -
 
 The step rows hold for 10 ns edges, as the specification asks, and make
-edges (doc/edges.rst, make edges on commit 4d1989a) finds undershoot and
-overshoot within 150 mV at every corner for 1 to 20 mA steps with edges of
-10 and 30 ns and of 300 ns to 10 us, and for steps between 0.1 and 5 mA,
-1 and 5 mA and 5 and 20 mA with 10 ns edges. Two cases miss. With 100 ns
-edges the undershoot reaches 169.1 mV at slow and 162.7 mV at fast and the
-overshoot 173.3 mV at slow, because the aux stays below its threshold there
-and the large-error path turns on 60 to 70 ns after the edge starts. A step
-from 0.1 to 20 mA and back with 10 ns edges overshoots by 198.0 mV at fast,
-163.6 mV at slow and 151.6 mV at fast_cold, and undershoots by 167.4 mV at
-slow and 156.8 mV at fast. The sweep has two edge times a decade, so edges
+edges (doc/edges.rst, make edges on commit 4d1989a, before the soft start
+and the lead capacitor at NA) found undershoot and overshoot within 150 mV
+at every corner for 1 to 20 mA steps with edges of 10 and 30 ns and of
+300 ns to 10 us, and for steps between 0.1 and 5 mA, 1 and 5 mA and 5 and
+20 mA with 10 ns edges. The sweep has not been repeated on the present
+design. Two cases miss on it (.ci/run on a clean clone of commit 92691ec).
+With 100 ns edges the undershoot reaches 159.4 mV at slow and 154.8 mV at
+fast and the overshoot 168.8 mV at slow, because the aux stays below its
+threshold there and the large-error path turns on 60 to 70 ns after the
+edge starts. A step from 0.1 to 20 mA and back with 10 ns edges overshoots
+by 193.7 mV at fast and 163.1 mV at slow, and undershoots by 167.4 mV at
+slow and 156.7 mV at fast. The sweep has two edge times a decade, so edges
 between 30 and 300 ns other than 100 ns were not run and must be taken as
 missing too.
 
@@ -139,13 +142,13 @@ a load step in that window is held by the main loop and the aux alone.
 After an enable edge the release follows EN by about 40 ns (the same
 copies, 31 ns at fast and 39 ns at slow_cold). With EN tied
 high, supply ramps of 10 us, 100 us and 1 ms, with no load and with
-0.1 mA, overshoot the output by at most 38.8 mV at any corner, the 10 us
-ramp at fast with no load, and the slower ramps by at most 13.2 mV
-(.ci/run on a clean clone of commit 5fc40ff, 2026-12-25). At fast_cold
-with no load, VOUT rings at about 2.7 MHz by up to 19 mV from its mean in
-the last microseconds of the 100 us ramp and for about 4 us after it ends
-(VOUT as signoff sim of the ramp bench wrote it on the same design, and
-copies of that run's deck with PG saved); the cause is not traced yet.
+0.1 mA, overshoot the output by at most 37.0 mV at any corner, the 10 us
+ramp at fast with no load, and the slower ramps by at most 12.7 mV
+(.ci/run on a clean clone of commit 92691ec, 2026-12-26). At fast_cold
+with no load, VOUT rings at about 2.7 MHz by up to 16 mV from its 1 us
+running mean in the last microseconds of the 100 us ramp and for a few
+microseconds after it ends (VOUT of the same run); the cause is not traced
+yet.
 
 Electrical characteristics
 --------------------------
@@ -178,8 +181,9 @@ in time with the aux loop, the amplifier's slew and the pass array's
 large-signal current. The large-error path enters through the core's
 current into PG against input error, because the core's block run holds
 it, so the model gives the path its static transfer and the amplifier's
-fold pole but no lag of its own. The transistor step runs in the same
-bench.
+fold pole but no lag of its own. The lead capacitor at NA acts only on the
+comparisons of the boost and the path, and the model leaves it out. The
+transistor step runs in the same bench.
 
 .. include:: model_figures.rst
 
@@ -187,7 +191,7 @@ With Rz at 810 Ohm the transistors rang for two short cycles on the
 rising edge and the model, which reproduced only the first, read 6% low at
 typ. With Rz at 229 Ohm the output recovers from its first dip without a
 second one at typ, and the model's undershoot agrees with the transistors'
-within 0.24% at typ in the named run. The locked agreement row allows 20%.
+within 0.19% at typ in the named run. The locked agreement row allows 20%.
 With 100 ns edges the model reads low, because the path turns on later in
 the transistors than through the fold pole alone.
 
@@ -312,23 +316,22 @@ Every item below is listed in signoff/pending with its figures from the
 named run.
 
 - The large-error path misses the 100 ns edge rows at slow and fast
-  (169.1 mV of undershoot at slow, 173.3 mV of overshoot at slow) and the
-  0.1 to 20 mA step rows at slow, fast and fast_cold (up to 198.0 mV of
-  overshoot at fast), after four recorded attempts (doc/attempts/).
+  (159.4 mV of undershoot at slow, 168.8 mV of overshoot at slow) and the
+  0.1 to 20 mA step rows at slow and fast (up to 193.7 mV of overshoot at
+  fast), after four recorded attempts (doc/attempts/).
 - The path's margin with it held on has no figure, because the pass
   replicas in the core make the loop gain at PG negative at DC with the
   pull-down half on. Its idle conductance at PG is 23.2 nS at fast
   against 1 nS.
 - The amplifier's gain at PG is 56.0 dB at fast and 20 mA against the
   60 dB of its row, and has no figure at fast and 0.1 mA.
-- The loop at PG with the aux's sink half held on at 20 mA has 41.2
-  degrees at typ, 46.9 at slow_cold and 32.4 at fast_cold (project row
+- The loop at PG with the aux's sink half held on at 20 mA has 41.4
+  degrees at typ, 37.5 at fast and 32.5 at fast_cold (project row
   aux_on_margin, at least 45 degrees). With the push half held on at 1 mA
-  the loop rings by itself near 5 MHz at slow and fast, where the
-  large-error path's pull-up half also conducts.
+  the loop gain stays below 0 dB at every corner.
 - PSRR at 1 MHz is near 0 dB against the stretch row's 20 dB.
 - The loop gain at 0.1 mA changed sign at DC at the slow crossings and in
   some mismatch samples before the first tier's cap devices moved to the
   rail end of their stacks. The mismatch and crossing runs have not been
   repeated since.
-- The whole CI took 39.0 minutes on 8 cores against a 30 minute target.
+- The whole CI took 51.4 minutes on 8 cores against a 30 minute target.

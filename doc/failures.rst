@@ -318,6 +318,12 @@ Model
   could start while another thread had just truncated it. The file is now
   written once for each folder, under a lock, and the transistor step shares
   the block runs' runner.
+- The model finds the aux's sense capacitors as the cap_cmim devices on
+  VOUT other than Cc. Once the lead capacitor from VOUT to NA was drawn, it
+  found three and stopped at every corner (.ci/run on a clean clone of
+  commit a110c0a), so both model rows gave no value and the planted
+  sense-capacitor fault could not be judged. A capacitor on NA is now left
+  to the core's table, through which the lead acts.
 
 Aux-on loop
 -----------

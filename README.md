@@ -20,39 +20,40 @@ The drawn core (kalreg_ea, kalreg_large_error, kalreg_miller and kalreg_aux) is 
 
 ## Results
 
-These figures come from `.ci/run` on a clean clone of commit 5fc40ff (2026-12-25, 45.3 minutes on 8 cores, with kalreg_core simulated from its extraction and the other blocks from their schematics), which runs `signoff run` on signoff/kalreg.toml and on signoff/kalreg_core.toml. The model's figures come from its block runs on the extracted core in the same run. The amplifier's gain at PG comes from `signoff sim signoff/kalreg_core.toml core_gain` at the five corners on the working tree of commit db2d6e3, whose core_gain bench no longer lets the operating point cross the supply monitor's latch (in the CI run above it gave no figure at typ and 20 mA). Both configurations ended in SIGNOFF OPEN, on the rows listed in signoff/pending, so neither is signed off. The datasheet (doc/datasheet.rst) holds every row at every corner.
+These figures come from `.ci/run` on a clean clone of commit 92691ec (2026-12-26, 51.4 minutes on 8 cores, with kalreg_core simulated from its extraction and the other blocks from their schematics), which runs `signoff run` on signoff/kalreg.toml and on signoff/kalreg_core.toml. The model's figures come from its block runs on the extracted core in the same run, and the amplifier's gain at PG from the logs of that run's core_gain bench. Both configurations ended in SIGNOFF OPEN, on the rows listed in signoff/pending, so neither is signed off. The datasheet (doc/datasheet.rst) holds every row at every corner.
 
 | Row | Limit | typ | Worst of the five corners | Status |
 |---|---|---|---|---|
 | Output voltage, 0.1 to 20 mA | 0.864 to 0.936 V | 0.9011 to 0.9014 V | 0.9045 V at fast | met |
-| Output voltage, 30 mismatch samples | 0.864 to 0.936 V | 0.8930 to 0.9116 V | (typ only) | met |
-| Phase margin at 0.1, 2 and 20 mA | at least 45 deg | | 75.6 deg at fast, 0.1 mA | met |
+| Output voltage, 30 mismatch samples | 0.864 to 0.936 V | 0.8934 to 0.9094 V | (typ only) | met |
+| Phase margin at 0.1, 2 and 20 mA | at least 45 deg | | 76.1 deg at fast, 0.1 mA | met |
 | Undershoot, 1 to 20 mA in 10 ns | at most 150 mV | 114.8 mV | 142.1 mV at slow | met |
 | Overshoot, 20 to 1 mA in 10 ns | at most 150 mV | 113.6 mV | 144.7 mV at fast | met |
-| Step train, undershoot and overshoot | at most 150 mV | | 141.9 mV at slow, 140.9 mV at fast | met |
-| Recovery to 1% after each edge | at most 5 us | | 0.65 us at fast | met |
+| Step train, undershoot and overshoot | at most 150 mV | | 141.9 mV at slow, 144.4 mV at fast | met |
+| Overshoot after a 1 -> 20 -> 1 mA pulse, 20 mA held 200, 250 or 300 ns (project row, review H2) | at most 150 mV | 117.4 to 119.0 mV | 146.9 mV at fast (300 ns) | met |
+| Recovery to 1% after each edge | at most 5 us | | 0.66 us at slow | met |
 | Load regulation, 0.1 to 20 mA (slow) | at most 20 mV | | 0.27 mV | met |
 | Quiescent current (typ) | at most 150 uA | 120.9 uA | | met |
 | Start-up time | at most 10 us | | 5.4 us at slow_cold | met |
 | Start-up overshoot | at most 50 mV | | 0.15 mV at slow | met |
-| Overshoot on supply ramps of 10 us, 100 us and 1 ms with EN tied high, no load and 0.1 mA (project row, review S2, H1) | at most 50 mV | 11.0 mV | 38.8 mV at fast (10 us, no load); 13.2 mV at fast_cold on the slower ramps | met |
+| Overshoot on supply ramps of 10 us, 100 us and 1 ms with EN tied high, no load and 0.1 mA (project row, review S2, H1) | at most 50 mV | 11.0 mV | 37.0 mV at fast (10 us, no load); 12.7 mV at fast_cold on the slower ramps | met |
 | Bias start-up | at most 5 us | | 1.3 us at slow_cold | met |
-| Model agreement, undershoot (typ) | at most 20% | 0.20% | | met |
+| Model agreement, undershoot (typ) | at most 20% | 0.19% | | met |
 | Undershoot predicted by the model (project row) | at most 150 mV | 114.6 mV | 141.2 mV at slow | met |
 | PSRR at 1 MHz, 20 mA (stretch) | at least 20 dB | | -0.58 dB at slow | not met |
-| Output noise, 10 Hz to 1 MHz (stretch) | at most 200 uV | | 86.3 uV at fast | met |
-| Undershoot, 1 <-> 20 mA with 100 ns edges (project row, review G1) | at most 150 mV | 144.5 mV | 169.1 mV at slow, 162.7 mV at fast | not met |
-| Overshoot, 1 <-> 20 mA with 100 ns edges (project row, review G1) | at most 150 mV | 134.8 mV | 173.3 mV at slow | not met |
-| Undershoot, 0.1 <-> 20 mA with 10 ns edges (project row, review G2) | at most 150 mV | 134.0 mV | 167.4 mV at slow, 156.8 mV at fast | not met |
-| Overshoot, 0.1 <-> 20 mA with 10 ns edges (project row, review G2) | at most 150 mV | 147.2 mV | 198.0 mV at fast, 163.6 mV at slow, 151.6 mV at fast_cold | not met |
-| Bounce on both of those steps (project rows) | at most 33.3% | | 23.0% at fast_cold | met |
+| Output noise, 10 Hz to 1 MHz (stretch) | at most 200 uV | | 86.2 uV at fast | met |
+| Undershoot, 1 <-> 20 mA with 100 ns edges (project row, review G1) | at most 150 mV | 136.7 mV | 159.4 mV at slow, 154.8 mV at fast | not met |
+| Overshoot, 1 <-> 20 mA with 100 ns edges (project row, review G1) | at most 150 mV | 129.2 mV | 168.8 mV at slow | not met |
+| Undershoot, 0.1 <-> 20 mA with 10 ns edges (project row, review G2) | at most 150 mV | 134.0 mV | 167.4 mV at slow, 156.7 mV at fast | not met |
+| Overshoot, 0.1 <-> 20 mA with 10 ns edges (project row, review G2) | at most 150 mV | 146.6 mV | 193.7 mV at fast, 163.1 mV at slow | not met |
+| Bounce on both of those steps (project rows) | at most 33.3% | | 12.9% at fast_cold | met |
 | Large-error path, idle current into PG (project row, review F2) | at most 20 nA | 0.07 nA | 17.6 nA at fast | met |
 | Large-error path, idle conductance at PG (project row, review F2) | at most 1 nS | 0.10 nS | 23.2 nS at fast | not met |
 | Phase margin with the large-error path held on (project row, review F1) | at least 45 deg | | no figure at any corner | not met |
-| Amplifier gain at PG, core alone | at least 60 dB | 64.7 to 73.1 dB | 56.0 dB at fast, 20 mA, and no figure at fast, 0.1 mA | not met, out of reach (three attempts) |
-| Phase margin at PG with the aux held on (project row, review S1) | at least 45 deg | 41.2 deg at 164 MHz, sink half on at 20 mA | 32.4 deg at fast_cold, and a ring with the push half on at slow and fast | not met, out of reach (three attempts) |
+| Amplifier gain at PG, core alone | at least 60 dB | 64.7 to 69.5 dB | 56.0 dB at fast, 20 mA, and no figure at fast, 0.1 mA | not met, out of reach (three attempts) |
+| Phase margin at PG with the aux held on (project row, review S1) | at least 45 deg | 41.4 deg at 164 MHz, sink half on at 20 mA | 32.5 deg at fast_cold, 37.5 deg at fast | not met, out of reach (three attempts) |
 
-Every other project row (aux slope gain and idle current, bounce, start-up before enable, regulated output after a supply ramp) is met at every corner in the same run. The large-error path takes the 1 <-> 20 mA step with 100 ns edges at typ from 172.2 and 190.0 mV (make slow-edge on commit f05866a) to 144.5 and 134.8 mV, but it turns on 60 to 70 ns after a 100 ns edge starts, so the slow-edge and wide-step rows still miss at slow and fast after four attempts (doc/attempts/load_edges_1.rst to _4.rst). The held-on margin of the path has no figure, because the pass replicas in the core make the loop gain at PG negative at DC with its pull-down half on (signoff/pending and doc/failures.rst).
+Every other project row (aux slope gain and idle current, bounce, start-up before enable, regulated output after a supply ramp) is met at every corner in the same run. The large-error path takes the 1 <-> 20 mA step with 100 ns edges at typ from 172.2 and 190.0 mV (make slow-edge on commit f05866a) to 136.7 and 129.2 mV, but it turns on 60 to 70 ns after a 100 ns edge starts, so the slow-edge and wide-step rows still miss at slow and fast after four attempts (doc/attempts/load_edges_1.rst to _4.rst). The held-on margin of the path has no figure, because the pass replicas in the core make the loop gain at PG negative at DC with its pull-down half on (signoff/pending and doc/failures.rst).
 
 ## Getting started
 
