@@ -26,10 +26,10 @@ RL load 0 {rload}
 .csparam tstop={1u+1.1*tramp+20u}
 .csparam tmax={min(tramp/2000, 100n)}
 
-* The supply monitor's release, and on the 100 us ramp at fast the rise just
-* before it, stopped ngspice with 'timestep too small' once the core carried
-* the lead capacitor at NA, and the 100 Gohm shunts of the step benches let
-* it through.
+* The supply monitor's release stopped ngspice with 'timestep too small' on
+* the 1 ms ramp at slow_cold and the 100 us ramp at fast once the core
+* carried the lead capacitor at NA. The 100 Gohm shunts of the step benches
+* let both through.
 .option rshunt=1e11
 
 .control

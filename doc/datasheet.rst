@@ -145,10 +145,9 @@ high, supply ramps of 10 us, 100 us and 1 ms, with no load and with
 0.1 mA, overshoot the output by at most 37.0 mV at any corner, the 10 us
 ramp at fast with no load, and the slower ramps by at most 12.7 mV
 (.ci/run on a clean clone of commit 92691ec, 2026-12-26). At fast_cold
-with no load, VOUT rings at about 2.7 MHz by up to 16 mV from its 1 us
-running mean in the last microseconds of the 100 us ramp and for a few
-microseconds after it ends (VOUT of the same run); the cause is not traced
-yet.
+with no load, VOUT rings at about 2.2 MHz by up to 16 mV from its 1 us
+running mean from about 4 us before the end of the 100 us ramp until about
+4 us after it (VOUT of the same run). The cause is not traced yet.
 
 Electrical characteristics
 --------------------------

@@ -508,6 +508,6 @@ Large-error path
   because its releases no longer meet the dip that followed the recovery's
   overshoot. 100 fF left VOUT 14 mV short of its level at the 200 ns release
   on the schematic and was not taken. With the capacitor, two transients of
-  the ramp bench stopped with 'timestep too small', one at the monitor's
-  release on the 1 ms ramp at slow_cold, and that bench now carries the 100
-  Gohm shunts of the step benches.
+  the ramp bench stopped with 'timestep too small' at the monitor's release
+  (1 ms at slow_cold with 0.1 mA, 100 us at fast with no load), and that
+  bench now carries the 100 Gohm shunts of the step benches.

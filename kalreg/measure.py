@@ -461,7 +461,7 @@ def droop(time, vout, iload):
 
 
 def pulse(time, vout, iload, before=0.5e-6):
-    """Overshoot (mV) after a short load pulse, above the light-load level ahead of it, and the level's share still to recover at the release (mV).
+    """Overshoot (mV) after a short load pulse above the light-load level ahead of it, how far vout stands above that level at the release (mV), and the hold (ns).
 
     The pulse is one rise and one fall of iload. The light-load level is the mean of vout over before
     ahead of the rising edge, and the run must settle back within 1% of it after the falling edge.
