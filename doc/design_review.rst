@@ -116,15 +116,17 @@ nothing covers it yet, the column says so, and the item stands in
        holds PG near ground, so VOUT follows VDD and overshoots by about
        0.2 V once the supply passes the set point.
      - serious
-     - Keep PG pulled to VDD until the supply is in range, then release it
-       as after an enable edge. The core holds a supply monitor
+     - Keep PG pulled to VDD until the supply nears its range, then
+       release it as after an enable edge. The core holds a supply monitor
        (kalreg_supply_monitor) that compares 11/15 of VDD with VREF and
-       releases PG near 1.04 V.
+       releases PG at about 1.025 V on a 100 us ramp, below the 1.14 V of
+       the range.
      - ramp bench, project rows ``ramp_function`` and ``ramp_overshoot``
        (at most 50 mV, every corner). The monitor bench prints the
        threshold under ``signoff sim``, and ``signoff run`` skips it because
        no row uses it.
-       With the boost limiter of E4 the overshoot is at most 38.5 mV.
+       The overshoot is at most 37.0 mV (.ci/run on a clean clone of
+       commit 92691ec).
 
 Review of the first whole regulator
 -----------------------------------
