@@ -129,12 +129,12 @@ missing too.
    Undershoot and overshoot of the 1 to 20 mA step against edge time
    (make edges on commit 4d1989a).
 
-The step rows hold each load level for at least 1 us (for 1 us on the
-step train and for 13 us or more on the single steps), except the pulse
-row. That row releases the load to 1 mA 200, 250 or 300 ns after a 1 to
-20 mA step, and the output overshoots by at most 146.9 mV, at fast with
-the 300 ns hold (.ci/run on a clean clone of commit 92691ec). Holds
-outside 200 to 300 ns are not part of any row.
+The single-step rows hold each load level for about 13 us or more, and
+the step train changes the load every 1 us. The pulse row releases the
+load to 1 mA 200, 250 or 300 ns after a 1 to 20 mA step, and the output
+overshoots by at most 146.9 mV, at fast with the 300 ns hold (.ci/run on
+a clean clone of commit 92691ec). Holds outside 200 to 300 ns are not
+part of any row.
 
 With EN low the bias stops, PG is held at VDD, VOUT is discharged to VSS
 and the supply draws leakage only. The supply monitor holds PG at VDD
@@ -292,9 +292,10 @@ specification's 0.864 to 0.936 V, the phase margin stayed within 71.8 to
 100.7 degrees where it could be taken, and the aux's idle current into PG
 stayed below 1 nA. This range does not hold for the present design, on
 which some samples at fast and 0.1 mA keep less than 45 degrees of phase
-margin. The phase margin could not be taken in 23 of the 600 samples at
-0.1 mA (8 at slow_cold, 15 at fast), where the loop gain changes sign at
-DC. The model's error budget, from the kit's mismatch
+margin (a finding from outside the recorded runs, as make mc has not been
+repeated). The phase margin could not be taken in 23 of the 600 samples
+at 0.1 mA (8 at slow_cold, 15 at fast), where the loop gain changes sign
+at DC. The model's error budget, from the kit's mismatch
 coefficients and the drawn areas, puts the random offset at 13.8 mV (3
 sigma) at typ, against a measured sigma of 3.9 mV over the samples.
 Details are in the mismatch record.
